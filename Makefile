@@ -1,0 +1,62 @@
+# eggzero build and test
+PYTHON ?= python3
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_FLAGS ?=
+
+.PHONY: all build cells logic gates test unit-tests logic-tests signoff convert clean
+
+all: build
+
+build: cells logic gates
+
+# regenerate typed-out netlists and compare with the committed copies
+cells: $(BUILD)/cells/cdac.spice $(BUILD)/cells/eggzero.spice
+	cmp $(BUILD)/cells/cdac.spice cells/cdac.spice
+	cmp $(BUILD)/cells/eggzero.spice cells/eggzero.spice
+
+$(BUILD)/cells/%.spice: cells/%_gen.py
+	mkdir -p $(dir $@)
+	$(PYTHON) $< > $@
+
+# co-simulation images for ngspice
+logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp
+
+$(BUILD)/logic/sar_cosim.vvp: rtl/sar_control.sv benches/sar_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/benches/trip_search.vvp: benches/trip_search.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# gate-level netlist on the kit's cells
+gates: $(BUILD)/logic/sar_control_gates.spice
+
+$(BUILD)/logic/sar_control_gates.v: rtl/sar_control.sv flow/synth.ys
+	mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -s flow/synth.ys
+
+$(BUILD)/logic/sar_control_gates.spice: $(BUILD)/logic/sar_control_gates.v tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< $@
+
+unit-tests:
+	$(PYTHON) -m pytest -q tests
+
+logic-tests:
+	bash tests/logic/run.sh
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config $(SIGNOFF_FLAGS) || status=1; \
+	done; \
+	echo "make: open items in signoff/pending"; cat signoff/pending; exit $$status
+
+test: build unit-tests logic-tests signoff
+
+convert: build
+	signoff sim signoff/eggzero.toml conversion --corner tt
+
+clean:
+	rm -rf $(BUILD)

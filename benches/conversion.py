@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""Whole-converter DC conversion bench: transistors with the SAR control co-simulated."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import codes  # noqa: E402
+
+PERIOD_NS = 1000 / 14
+CYCLES = 14
+COMMON_MODES_V = (0.50, 0.60)
+MAJOR_CODES = (256, 767)
+ZERO_CODES = (511, 512)
+BITS = list(range(9, -1, -1))
+LOGIC_OUTPUTS = ["phi_s", "phi_top", "phi_az", "latch_en"] + [f"up{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["drv"]
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def test_inputs():
+    """(differential input, common mode, what it tests), one per conversion."""
+    inputs = []
+    for common_mode in COMMON_MODES_V:
+        for step in range(8):
+            inputs.append((codes.nearest_centre_v(-0.9 + step * 1.8 / 7), common_mode, "dc"))
+    inputs += [(codes.code_centre_v(code), 0.55, "major") for code in MAJOR_CODES]
+    inputs += [(codes.code_centre_v(code), 0.55, "zero") for code in ZERO_CODES]
+    return inputs
+
+
+def input_sources(inputs, first_start_ns):
+    """PWL sources that change each input in cycle 6 of the conversion before the one that samples it."""
+    positive, negative = [], []
+    for index, (differential, common_mode, _) in enumerate(inputs):
+        change = first_start_ns + (index - 1) * CYCLES * PERIOD_NS + 6 * PERIOD_NS
+        times = [0.0, 1.0] if index == 0 else [change, change + 1.0]
+        previous = inputs[max(index - 1, 0)]
+        for source, sign in ((positive, 1), (negative, -1)):
+            before = previous[1] + sign * previous[0] / 2
+            after = common_mode + sign * differential / 2
+            if index == 0:
+                source += [f"0 {after:.6f}"]
+            else:
+                source += [f"{times[0]:.3f}n {before:.6f}", f"{times[1]:.3f}n {after:.6f}"]
+    return " ".join(positive), " ".join(negative)
+
+
+def deck(inputs, reset_ns, first_start_ns, stop_ns):
+    vinp, vinn = input_sources(inputs, first_start_ns)
+    nodes = " ".join(LOGIC_OUTPUTS)
+    digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    return f"""eggzero conversion
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {os.path.expandvars(STDCELLS)}
+.include {ROOT}/cells/eggzero.spice
+* Take reltol 1e-3: the inputs sit at code centres, half an LSB from any decision, and
+* 1e-4 costs 2.5 times the run time.
+.option method=gear reltol=1e-3
+
+* supplies through 1 ohm
+Vvdd vdd_source 0 {{vdd}}
+Rvdd vdd_source vdd 1
+Vvddhv vddhv_source 0 {{vddhv}}
+Rvddhv vddhv_source vddhv 1
+
+* references through 10 ohm and 1 nH
+Vrefp refp_source 0 1.05
+Rrefp refp_source refp_wire 10
+Lrefp refp_wire refp 1n
+Vrefn refn_source 0 0.05
+Rrefn refn_source refn_wire 10
+Lrefn refn_wire refn 1n
+
+* bias current into the pin
+Ibias 0 ibias 10u
+Rbias ibias 0 10Meg
+Cbias ibias 0 1p
+
+* clock and reset through 50 ohm
+Vclk clk_source 0 pulse(0 {{vdd}} 0 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.4f}n)
+Rclk clk_source clk 50
+Vrst rst_source 0 pwl(0 0 {reset_ns:.3f}n 0 {reset_ns + 1:.3f}n {{vdd}})
+Rrst rst_source rst_n 50
+
+* inputs through 50 ohm
+Vinp vinp_source 0 pwl({vinp})
+Rinp vinp_source vinp 50
+Vinn vinn_source 0 pwl({vinn})
+Rinn vinn_source vinn 50
+
+Xadc vinp vinn refp refn ibias clk {nodes} dec vdd vddhv 0 eggzero
+
+* SAR control in Icarus
+Abridge_in [clk rst_n dec] [d_clk d_rst_n d_dec] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+Acontrol [d_dec d_rst_n d_clk] [{digital}] control
+.model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"]
+Abridge_out [{digital}] [{nodes}] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
+
+.save v(dec)
+.control
+set num_threads=1
+tran 5n {stop_ns:.1f}n
+quit
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vvp = ROOT / "build" / "logic" / "sar_cosim.vvp"
+    if not vvp.exists():
+        sys.exit(f"conversion: {vvp} is missing; run make build")
+    link = folder / "sar_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(vvp)
+
+    inputs = test_inputs()
+    reset_ns = 100.0
+    # Two synchroniser edges after the release, the third edge starts cycle 0.
+    first_start_ns = (math.ceil(reset_ns / PERIOD_NS) + 2) * PERIOD_NS
+    stop_ns = first_start_ns + len(inputs) * CYCLES * PERIOD_NS + PERIOD_NS
+    (folder / "conversion.sp").write_text(deck(inputs, reset_ns, first_start_ns, stop_ns))
+    print(f"conversion: {len(inputs)} inputs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {stop_ns / 1000:.1f} us", flush=True)
+
+    log = folder / "ngspice.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|aborted|Timestep too small", text):
+        sys.exit(f"conversion: ngspice failed (exit {done.returncode}); see {log}")
+
+    found = codes.read_codes("\n".join(re.findall(r"code = \S+", text)))
+    if len(found) < len(inputs):
+        sys.exit(f"conversion: {len(found)} codes for {len(inputs)} inputs; see {folder}/ngspice.log")
+    found = found[:len(inputs)]
+    for (differential, common_mode, kind), code in zip(inputs, found):
+        print(f"conversion: vin {differential * 1000:+9.3f} mV  cm {common_mode:.2f} V  {kind:5s}  "
+              f"ideal {codes.ideal_code(differential):4d}  code {code:4d}")
+    every = [differential for differential, _, _ in inputs]
+    zero = [(differential, code) for (differential, _, kind), code in zip(inputs, found) if kind == "zero"]
+    print(f"code_error_lsb = {codes.worst_error(every, found)}")
+    print(f"zero_error_lsb = {codes.worst_error([vin for vin, _ in zero], [code for _, code in zero])}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst
+corner. A second reading of the plan added four cases (R2-1 to R2-4). Nothing in the review itself was
+simulated; the last column names the bench, case or test that shows each finding on the built design, and
+the status of that run is in the README's results table and in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Overdrive recovery. At slow_hot a +0.45 V residue in bit 9 followed by -0.45 mV in bit 8 needs about
+       44 ns to recover through two stages of 5 ns, but the latch fires 35.7 ns after the DAC edge, so code
+       767 reads 768.
+     - serious
+     - Each preamp stage has tau of at most 2 ns, or an equalizing switch that opens 20 ns before the latch
+       fires.
+     - decision bench (full-scale residue of the other sign in the trial before); conversion bench inputs at
+       the centres of codes 256 and 767
+   * - 2
+     - One resistively loaded stage reaches a gain of about 6 at fast_hot, so 5 mV of latch offset leaves
+       2.5 mV at 3 sigma.
+     - serious
+     - Two cascaded stages of at least 3.5 each, gain of at least 12 at every corner.
+     - offset bench prints preamp_gain beside vos_mv; row offset_az
+   * - 3
+     - A PMOS-input StrongARM resets both outputs low, the forbidden input of a NAND SR latch, so the
+       decision is lost at every reset.
+     - serious
+     - SR latch of NOR gates, which holds while both inputs are low.
+     - decision bench reads the SR output after the next rising edge; conversion bench codes
+   * - 4
+     - At 0.60 V input common mode the top plates sit near 0.505 V in the trials; at slow_cold the input
+       pair leaves its tail no headroom and the common-mode step from auto-zero becomes offset.
+     - serious
+     - Input pairs with L of at least 1 um (lower Vth); tail headroom checked at 0.505 V at slow_cold.
+     - offset bench at 0.60 V input common mode; conversion bench at 0.50 and 0.60 V
+   * - 5
+     - The latch inputs float through ten trials; an lv auto-zero switch leaks about 6 nA at fast_hot and
+       moves the trip point by up to 2.5 mV with the code history.
+     - serious
+     - sg13_hv NMOS auto-zero switches with their own level shifter, storage capacitors of at least 200 fF.
+     - offset bench real-sequence case (trip_shift_mv); codes at fast_hot
+   * - 6
+     - At VDDHV = 3.6 V the level shifters and a sampling switch at VIN = 0 V see 3.6 V gate voltage, above
+       the kit's 3.3 V rating at 27 C.
+     - serious
+     - No device sees more than VDDHV, every hv device has L of at least 0.6 um, and the datasheet states
+       the exception.
+     - project row hv_gate_max (sampler bench, fast corners)
+   * - 7
+     - A wrong decision never crosses VDD/2, its measure fails, and ngspice keeps the delay of the previous
+       run, which passes.
+     - serious
+     - The delay is 1000 ns unless the decision of the right sign is found; polarity is read at a fixed time.
+     - decision bench; tests/test_decision.py (a waveform with no crossing gives 1000 ns)
+   * - 8
+     - The CPU budget left out linearity, drift, power, faults and the drawn core, 30 to 38 minutes of wall
+       time.
+     - serious
+     - Each trip search is one transient, no fault is aimed at an offset row, and the conversion bench runs
+       all its inputs in one transient per corner.
+     - CI run time in the README
+   * - 9
+     - With auto-zero held open the operating point charges the storage capacitors to the preamp offset,
+       so the raw offset reads as auto-zeroed.
+     - minor
+     - phi_az never closes and both storage capacitors start with equal charge (.ic).
+     - offset bench, vos_raw_mv beside vos_mv
+   * - 10
+     - Output offset storage subtracts the noise sampled at the end of auto-zero, which doubles the
+       comparator noise power that .noise reports.
+     - minor
+     - The model takes sqrt(2) times the .noise figure.
+     - dynamic bench (pending with the model)
+   * - 11
+     - After reset the first DONE presents a code that was never converted, and bit 0 is stored on the
+       edge that loads DATA.
+     - minor
+     - The first DONE after reset is suppressed, and DATA loads {SAR[9:1], decision}.
+     - tests/logic/tb_sar_control.sv and tests/logic/tb_reset.sv
+   * - 12
+     - At the ends of the input common-mode range the top plates reach 0.0 to 1.1 V in the MSB trial.
+     - minor
+     - Every switch on the top plates is an hv NMOS.
+     - conversion bench at 0.50 and 0.60 V
+   * - R2-1
+     - The terminating unit has no switch or driver. Tied to REFN on both sides it shifts the threshold of
+       code 512 by +0.98 mV, which with 1.3 mV of comparator offset moves zero scale by more than one LSB,
+       and no test input lies near zero.
+     - serious
+     - The terminating unit samples the input like every bit and is driven to REFN on the p side and REFP
+       on the n side in the trials, so the threshold of code D is exactly (D - 512) LSB.
+     - project row zero_scale (conversion bench, code centres of 511 and 512)
+   * - R2-2
+     - Auto-zero ran while the input was tracked, so an input step shortly before the end of auto-zero was
+       stored as offset for all ten trials.
+     - serious
+     - Auto-zero now runs before tracking: phi_az from the falling edge of cycle 0 to the falling edge of
+       cycle 1, phi_s from the rising edge of cycle 2. Tracking keeps 71 ns.
+     - tests/logic/tb_sar_control.sv checks the phase order edge by edge
+   * - R2-3
+     - Every corner moves VDD and VDDHV together, but a cross-coupled level shifter is weakest at
+       VDD 1.08 V with VDDHV 3.6 V and cold.
+     - serious
+     - The level shifter is sized for that crossing.
+     - project row shifter_cross (level shifter bench at slow_cold with VDDHV 3.6 V); a run with slow NMOS
+       and fast PMOS outside CI, recorded in doc/notes.rst
+   * - R2-4
+     - The model has no tracking time constant, so the near-Nyquist SNDR row cannot see a slow sampler.
+     - serious
+     - The sampler's time constant and its spread over the input range are measured on transistors.
+     - project rows tracking_tau and tracking_spread (sampler bench); the model term is pending with the
+       model

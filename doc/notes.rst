@@ -1,0 +1,55 @@
+Design notes
+============
+
+Each note records a failure met while the blocks were built, its cause and its fix. The runs named are
+the block benches in ``benches/`` at the corner given, run by hand or with ``signoff sim``.
+
+Level shifter gate overshoot
+----------------------------
+With a bare hv NMOS pull-down, the gate-drain overlap coupled the input edge into the cross-coupled
+nodes and kicked them 0.49 V below ground and 0.18 V above VDDHV, which put 3.84 V on hv gates at
+VDDHV 3.3 V (sampler bench, tt). The pull-down is now an lv input device under an hv cascode whose
+gate sits on VDD. The kicks are 0.08 V or less. A Miller overshoot of about 50 ps remains, which is
+why the hv_gate_max row still reads 0.07 to 0.14 V above VDDHV.
+
+Floating array after tracking
+-----------------------------
+When PHI_S opens, the bottom and top plates float until the drivers enable one cycle later. Switch
+charge injection pulled the whole array down about 1 V and the top plate to -0.47 V, where the clamp
+junction and the subthreshold path lose sampled charge (sampler bench, tt). Dummy switches of one eighth
+of the switch width on the bottom-plate side cancel most of it, and the hold shift is now -0.16 to
++0.27 V over the corners. The dummies first took their gate from the shifter's OUTB, which was 0.4 ns
+late and left a -0.24 V dip, so they now have their own high-threshold inverter off the switch gate.
+
+Narrow hv switches do not scale
+-------------------------------
+Below about 0.5 um width the sg13_hv NMOS does not scale with width, so the length-scaled bit 0 switch
+was 37% stronger than its share. The small bits were matched to bit 9 in Ron*C by simulation at
+slow_hot and set by length.
+
+Tracking spread
+---------------
+With 64 um of bit 9 switch per side the spread of the differential time constant over the input range
+was 0.119 ns at slow_hot, over the 0.1 ns budget. 96 um per side gives 0.091 ns.
+
+Sampler bench start-up
+----------------------
+Charge sharing at start-up and the 1.4 us pole of the VCM divider left VCM 75 mV low and drifting, which
+skewed the single-side time constant by 20%. The bench now starts tracking at once and measures the
+error against VCM. A run in which every point failed printed a spread of 0; it now prints 1000.
+
+Conversion bench run time
+-------------------------
+The whole converter took about 60 s of CPU per microsecond of simulated time at reltol 1e-4 with the
+time step capped at 0.5 ns (tt, first 2.3 us). Relaxing reltol to 1e-3 and the cap to 5 ns cut this by
+2.5 times. This is acceptable here because every test input sits at a code centre, half an LSB from the
+nearest decision, and the block benches that resolve fractions of a millivolt keep reltol 1e-4.
+
+DAC driver pre-drivers
+----------------------
+A first DAC driver gave each output device its own skewed two-stage pre-driver, so that the PMOS and the
+NMOS of a stage never conducted together. It settled well (5.9 ns at slow_hot) but had 186 devices and
+doubled the run time of the whole converter (0.6 us at tt: 28.7 s against 13.7 s). The driver now has one
+inverter per request for the PMOS gates, and the NMOS gates take the buffered requests directly. The
+two devices of a stage overlap for one inverter delay at a change of bit, which draws a few femtocoulombs
+from REFP. It settles in 5.7 ns at slow_hot (dac_driver bench).

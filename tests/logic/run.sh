@@ -1,0 +1,34 @@
+#!/usr/bin/env bash
+# Logic testbenches
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+build="$root/build/logic"
+mkdir -p "$build"
+
+# Read one figure from a log
+figure() {
+  local value
+  value=$(sed -n "s/^$1 = \([0-9][0-9]*\)$/\1/p" "$2" | tail -n 1)
+  if [[ -z "$value" ]]; then
+    echo "error: no '$1' line in $2" >&2
+    exit 1
+  fi
+  echo "$value"
+}
+
+# Compile and run each bench
+for bench in tb_sar_control tb_reset; do
+  echo "compiling $bench"
+  iverilog -g2012 -o "$build/$bench.vvp" "$root/rtl/sar_control.sv" "$root/tests/logic/$bench.sv"
+  echo "running $bench"
+  vvp -n "$build/$bench.vvp" | tee "$build/$bench.log"
+done
+
+# Print figures
+# Wrong known values after reset count as logic failures, so reset_unknowns counts only X and Z.
+failures=$(figure failures "$build/tb_sar_control.log")
+reset_failures=$(figure reset_failures "$build/tb_reset.log")
+reset_unknowns=$(figure reset_unknowns "$build/tb_reset.log")
+echo "failures = $((failures + reset_failures))"
+echo "reset_unknowns = $reset_unknowns"
