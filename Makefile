@@ -4,15 +4,16 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates test unit-tests logic-tests signoff convert clean
+.PHONY: all build cells logic gates test unit-tests logic-tests flow signoff convert clean
 
 all: build
 
 build: cells logic gates
 
 # regenerate typed-out netlists and compare with the committed copies
-cells: $(BUILD)/cells/cdac.spice $(BUILD)/cells/eggzero.spice
+cells: $(BUILD)/cells/cdac.spice $(BUILD)/cells/dac_driver.spice $(BUILD)/cells/eggzero.spice
 	cmp $(BUILD)/cells/cdac.spice cells/cdac.spice
+	cmp $(BUILD)/cells/dac_driver.spice cells/dac_driver.spice
 	cmp $(BUILD)/cells/eggzero.spice cells/eggzero.spice
 
 $(BUILD)/cells/%.spice: cells/%_gen.py
@@ -24,27 +25,32 @@ logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp
 
 $(BUILD)/logic/sar_cosim.vvp: rtl/sar_control.sv benches/sar_cosim.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
 
 $(BUILD)/benches/trip_search.vvp: benches/trip_search.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
 
 # gate-level netlist on the kit's cells
 gates: $(BUILD)/logic/sar_control_gates.spice
 
-$(BUILD)/logic/sar_control_gates.v: rtl/sar_control.sv flow/synth.ys
+$(BUILD)/logic/sar_control_gates.v: rtl/sar_control.sv flow/synth.tcl
 	mkdir -p $(dir $@)
-	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -s flow/synth.ys
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
 
 $(BUILD)/logic/sar_control_gates.spice: $(BUILD)/logic/sar_control_gates.v tools/gates_to_spice.py
-	$(PYTHON) tools/gates_to_spice.py $< $@
+	$(PYTHON) tools/gates_to_spice.py --netlist $< --output $@
 
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
 logic-tests:
-	bash tests/logic/run.sh
+	bash tests/logic/run.sh | tee $(BUILD)/logic/run.log
+	grep -qx 'rtl_failures = 0' $(BUILD)/logic/run.log
+	grep -qx 'reset_unknowns = 0' $(BUILD)/logic/run.log
+
+flow: build
+	bash flow/run.sh
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

@@ -20,6 +20,7 @@ MAJOR_CODES = (256, 767)
 ZERO_CODES = (511, 512)
 BITS = list(range(9, -1, -1))
 LOGIC_OUTPUTS = ["phi_s", "phi_top", "phi_az", "latch_en"] + [f"up{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["drv"]
+RESULT_OUTPUTS = [f"data{bit}" for bit in BITS] + ["done"]
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -55,6 +56,7 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns):
     vinp, vinn = input_sources(inputs, first_start_ns)
     nodes = " ".join(LOGIC_OUTPUTS)
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    results = " ".join(f"d_{name}" for name in RESULT_OUTPUTS)
     return f"""eggzero conversion
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -100,7 +102,8 @@ Xadc vinp vinn refp refn ibias clk {nodes} dec vdd vddhv 0 eggzero
 * SAR control in Icarus
 Abridge_in [clk rst_n dec] [d_clk d_rst_n d_dec] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-Acontrol [d_dec d_rst_n d_clk] [{digital}] control
+* DATA and DONE stay digital; the codes are read from the wrapper's 'code = N' lines.
+Acontrol [d_dec d_rst_n d_clk] [{digital} {results}] control
 .model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"]
 Abridge_out [{digital}] [{nodes}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p

@@ -2,36 +2,32 @@ eggzero power at 1 MS/s
 .include ../cells/eggzero.spice
 .include ../build/logic/sar_control_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+* Take reltol 1e-3: the average current needs no finer tolerance, and the gate-level
+* netlist stops with a too-small time step at 1e-4.
+.option method=gear reltol=1e-3
 
-* supplies through 1 ohm, each with a sense source at the pin
+* supplies through 1 ohm
 Vvdd vdd_source 0 {vdd}
-Rvdd vdd_source vdd_sense 1
-Vsense_vdd vdd_sense vdd 0
+Rvdd vdd_source vdd 1
 Vvddhv vddhv_source 0 {vddhv}
-Rvddhv vddhv_source vddhv_sense 1
-Vsense_vddhv vddhv_sense vddhv 0
+Rvddhv vddhv_source vddhv 1
 
 * references through 10 ohm and 1 nH
 Vrefp refp_source 0 1.05
 Rrefp refp_source refp_wire 10
-Lrefp refp_wire refp_sense 1n
-Vsense_refp refp_sense refp 0
+Lrefp refp_wire refp 1n
 Vrefn refn_source 0 0.05
 Rrefn refn_source refn_wire 10
-Lrefn refn_wire refn_sense 1n
-Vsense_refn refn_sense refn 0
+Lrefn refn_wire refn 1n
 
 * bias current into the pin
-Ibias 0 ibias_source 10u
-Rbias ibias_source 0 10Meg
-Cbias ibias_source 0 1p
-Vsense_ibias ibias_source ibias 0
+Ibias 0 ibias 10u
+Rbias ibias 0 10Meg
+Cbias ibias 0 1p
 
 * clock and reset through 50 ohm
 Vclk clk_source 0 pulse(0 {vdd} 0 1n 1n 34.714n 71.4286n)
-Rclk clk_source clk_sense 50
-Vsense_clk clk_sense clk 0
+Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 100n 0 101n {vdd})
 Rrst rst_source rst_n 50
 
@@ -63,16 +59,18 @@ Cdone done 0 10f
 
 .control
 set num_threads=1
-save vdd vddhv refp refn ibias clk vsense_vdd#branch vsense_vddhv#branch vsense_refp#branch vsense_refn#branch vsense_ibias#branch vsense_clk#branch
-tran 0.5n 1300n
+save vdd vddhv refp refn ibias clk vvdd#branch vvddhv#branch vrefp#branch vrefn#branch vclk#branch
+tran 1n 1300n
 
 * write pin voltages and delivered currents for the post script
-let i_vdd = vsense_vdd#branch
-let i_vddhv = vsense_vddhv#branch
-let i_refp = vsense_refp#branch
-let i_refn = vsense_refn#branch
-let i_ibias = vsense_ibias#branch
-let i_clk = vsense_clk#branch
+* A source's branch current flows into its positive node, so the delivered current is its negative.
+* The bias pin takes the 10 uA of its current source, less what its bench impedance draws.
+let i_vdd = -vvdd#branch
+let i_vddhv = -vvddhv#branch
+let i_refp = -vrefp#branch
+let i_refn = -vrefn#branch
+let i_ibias = 1e-5 - v(ibias) / 1e7
+let i_clk = -vclk#branch
 wrdata power.txt v(vdd) i_vdd v(vddhv) i_vddhv v(refp) i_refp v(refn) i_refn v(ibias) i_ibias v(clk) i_clk
 .endc
 .end

@@ -27,8 +27,10 @@ done
 
 # Print figures
 # Wrong known values after reset count as logic failures, so reset_unknowns counts only X and Z.
+# The bench runs around a behavioural comparator, so its count is rtl_failures, not the
+# failures of the bench around the converter model.
 failures=$(figure failures "$build/tb_sar_control.log")
 reset_failures=$(figure reset_failures "$build/tb_reset.log")
 reset_unknowns=$(figure reset_unknowns "$build/tb_reset.log")
-echo "failures = $((failures + reset_failures))"
+echo "rtl_failures = $((failures + reset_failures))"
 echo "reset_unknowns = $reset_unknowns"

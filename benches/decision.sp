@@ -1,0 +1,150 @@
+Comparator decision time after a full-scale residue
+.include ../cells/comparator.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include ../cells/level_shifter.spice
+.include ../cells/sampler.spice
+.include ../cells/cdac.spice
+.include ../cells/dac_driver.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option method=gear reltol=1e-4
+
+.param vddhv=3.3
+.param tclk=71.4n
+.param code_step={64m/16384}
+.param input_common_mode=0.60
+
+* supplies
+Vvdd vdd_source 0 {vdd}
+Rvdd vdd_source vdd 1
+Vvddhv vddhv_source 0 {vddhv}
+Rvddhv vddhv_source vddhv 1
+Vrefp refp_source 0 1.05
+Rrefp refp_source refp_wire 10
+Lrefp refp_wire refp 1n
+Vrefn refn_source 0 0.05
+Rrefn refn_source refn_wire 10
+Lrefn refn_wire refn 1n
+Ibias 0 ibias 10u
+Rbias ibias 0 10meg
+Cbias ibias 0 1p
+
+* search tick at the clock rate
+Vtick tick 0 pulse(0 {vdd} 1n 1n 1n {tclk/2-1n} {tclk})
+
+* search logic in its decision-time sequence
+Vmode_high mode_high 0 {vdd}
+Vmode_low mode_low 0 0
+.model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+Asense [mode_high mode_low dec_buffered tick] [mode_high_d mode_low_d dec_d tick_d] sense_bridge
+Xdec dec_buffered dec vdd 0 sg13g2_buf_1
+.model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/trip_search.vvp"] delay=10p
+Asearch [mode_high_d mode_low_d dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ negative_d positive_d trial_d latch_en_d phi_s_d phi_az_d phi_top_d clock_d] search_logic
+
+* Decode the trial: code 512, or all bits up or down for a full-scale residue
+.model gate_and d_and(rise_delay=10p fall_delay=10p input_load=1f)
+Aup_high [trial_d ~negative_d] up_high_d gate_and
+Adown_low [trial_d ~positive_d] down_low_d gate_and
+
+* clock through 50 ohm
+.model clock_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
+Aclock [clock_d] [clock_source] clock_bridge
+Rclock clock_source clk 50
+
+* control inputs through kit buffers
+.model logic_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n)
+Alogic [phi_top_d phi_az_d phi_s_d latch_en_d up_high_d positive_d negative_d down_low_d trial_d]
++ [phi_top_a phi_az_a phi_s_a latch_en_a up_high_a up_low_a down_high_a down_low_a drive_a] logic_bridge
+Xbuf_phi_top phi_top phi_top_a vdd 0 sg13g2_buf_2
+Xbuf_phi_az phi_az phi_az_a vdd 0 sg13g2_buf_2
+Xbuf_phi_s phi_s phi_s_a vdd 0 sg13g2_buf_2
+Xbuf_latch_en latch_en latch_en_a vdd 0 sg13g2_buf_2
+Xbuf_drv drv drive_a vdd 0 sg13g2_buf_2
+Xbuf_up9 up9 up_high_a vdd 0 sg13g2_buf_2
+Xbuf_up8 up8 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up7 up7 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up6 up6 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up5 up5 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up4 up4 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up3 up3 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up2 up2 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up1 up1 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_up0 up0 up_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn9 dn9 down_high_a vdd 0 sg13g2_buf_2
+Xbuf_dn8 dn8 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn7 dn7 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn6 dn6 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn5 dn5 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn4 dn4 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn3 dn3 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn2 dn2 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn1 dn1 down_low_a vdd 0 sg13g2_buf_2
+Xbuf_dn0 dn0 down_low_a vdd 0 sg13g2_buf_2
+
+* input from the search code
+.model level_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1n t_fall=1n)
+Alevel [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14]
++ [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14] level_bridge
+Bdifference difference 0 v=code_step*(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+64*v(a6)+128*v(a7)
++ +256*v(a8)+512*v(a9)+1024*v(a10)+2048*v(a11)+4096*v(a12)+8192*v(a13)+16384*v(a14)-16384)
+Bplus input_plus_source 0 v=input_common_mode+v(difference)/2
+Bminus input_minus_source 0 v=input_common_mode-v(difference)/2
+Rplus input_plus_source vinp 50
+Rminus input_minus_source vinn 50
+
+* circuit under test
+Xsampler vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
++ topp topn phi_s phi_top refp refn vdd vddhv 0 sampler
+Xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
+Xdriver up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 drv
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt refp refn vdd 0 dac_driver
+Xcomp topn topp phi_az clk latch_en ibias dec decb vdd vddhv 0 comparator
+
+.control
+set num_threads=1
+set xtrtol=7
+save clk dec difference vdd
+
+* Search the trip point, then run two conversions with 0.5 mV of overdrive
+tran 10n 6.01u
+let tclk = 71.4e-9
+let start = 1.51e-9
+let half_vdd = v(vdd)[0]/2
+meas tran trip find v(difference) at=5.03e-6
+let trip_mv = (trip-0.5e-3)*1000
+
+* Take each delay from the latch clock edge to the set-reset output at VDD/2.
+* Start every delay at 1000 ns, so a missing or wrong decision prints that.
+let delay_rise = 1000
+let delay_fall = 1000
+let clock_rise = -1
+let clock_fall = -1
+let dec_rise = -1
+let dec_fall = -1
+let window_rise = start + 75.25*tclk
+let window_fall = start + 82.25*tclk
+let read_rise = start + 76*tclk + 5e-9
+let read_fall = start + 83*tclk + 5e-9
+meas tran clock_rise when v(clk)=$&half_vdd fall=1 td=$&window_rise
+meas tran clock_fall when v(clk)=$&half_vdd fall=1 td=$&window_fall
+meas tran dec_rise when v(dec)=$&half_vdd rise=1 td=$&clock_rise
+meas tran dec_fall when v(dec)=$&half_vdd fall=1 td=$&clock_fall
+meas tran held_rise find v(dec) at=$&read_rise
+meas tran held_fall find v(dec) at=$&read_fall
+if held_rise > half_vdd
+  if dec_rise > clock_rise
+    let delay_rise = (dec_rise-clock_rise)*1e9
+  end
+end
+if held_fall < half_vdd
+  if dec_fall > clock_fall
+    let delay_fall = (dec_fall-clock_fall)*1e9
+  end
+end
+let delay_ns = delay_rise
+if delay_fall > delay_rise
+  let delay_ns = delay_fall
+end
+print trip_mv delay_rise delay_fall delay_ns
+.endc
