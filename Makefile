@@ -66,3 +66,7 @@ convert: build
 
 clean:
 	rm -rf $(BUILD)
+
+# stretch drift row, too long for CI: one sample at one corner by hand
+drift: build
+	signoff sim benches/drift.toml drift --corner tt

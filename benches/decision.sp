@@ -103,6 +103,9 @@ Xcomp topn topp phi_az clk latch_en ibias dec decb vdd vddhv 0 comparator
 
 .control
 set num_threads=1
+
+* Keep trtol at its default of 7, because the XSPICE bridges would lower it
+* to 1 and nearly double the run time.
 set xtrtol=7
 save clk dec difference vdd
 
@@ -114,37 +117,8 @@ let half_vdd = v(vdd)[0]/2
 meas tran trip find v(difference) at=5.03e-6
 let trip_mv = (trip-0.5e-3)*1000
 
-* Take each delay from the latch clock edge to the set-reset output at VDD/2.
-* Start every delay at 1000 ns, so a missing or wrong decision prints that.
-let delay_rise = 1000
-let delay_fall = 1000
-let clock_rise = -1
-let clock_fall = -1
-let dec_rise = -1
-let dec_fall = -1
-let window_rise = start + 75.25*tclk
-let window_fall = start + 82.25*tclk
-let read_rise = start + 76*tclk + 5e-9
-let read_fall = start + 83*tclk + 5e-9
-meas tran clock_rise when v(clk)=$&half_vdd fall=1 td=$&window_rise
-meas tran clock_fall when v(clk)=$&half_vdd fall=1 td=$&window_fall
-meas tran dec_rise when v(dec)=$&half_vdd rise=1 td=$&clock_rise
-meas tran dec_fall when v(dec)=$&half_vdd fall=1 td=$&clock_fall
-meas tran held_rise find v(dec) at=$&read_rise
-meas tran held_fall find v(dec) at=$&read_fall
-if held_rise > half_vdd
-  if dec_rise > clock_rise
-    let delay_rise = (dec_rise-clock_rise)*1e9
-  end
-end
-if held_fall < half_vdd
-  if dec_fall > clock_fall
-    let delay_fall = (dec_fall-clock_fall)*1e9
-  end
-end
-let delay_ns = delay_rise
-if delay_fall > delay_rise
-  let delay_ns = delay_fall
-end
-print trip_mv delay_rise delay_fall delay_ns
+* Write the latch clock and the set-reset output; tools/decision.py takes each delay
+* from the falling clock edge to the output at VDD/2, or 1000 ns for a missing or wrong one.
+wrdata decision.txt v(clk) v(dec)
+print trip_mv
 .endc

@@ -60,40 +60,45 @@ Xdec dec_buffered dec vdd 0 sg13g2_buf_1
 set num_threads=1
 save dec_buffered vdd
 
-* Search the trip point with one short transient per decision, at each end of the range
+* Search the trip point with one short transient per decision, at each end of
+* the range. Set the temperature after each reset, because reset restores it.
 let code_step = 64e-3/16384
 let read_time = 1.5e-9 + 4.5*71.4e-9 + 25e-9
-let temperatures = vector(2)
-let temperatures[0] = -40
-let temperatures[1] = 125
-let trips = vector(2)
+let vos_cold_mv = 1000
+let vos_hot_mv = -1000
 let index = 0
 while index < 2
-  let temperature = temperatures[index]
-  option temp=$&temperature
-  let low = 0
-  let width = 32768
+  let temperature = -40
+  if index > 0
+    let temperature = 125
+  end
+  let search_low = 0
+  let search_width = 32768
   let step = 0
   while step < 14
-    let width = width/2
-    let trial = low + width
-    let volts = (trial-16384)*code_step
+    let search_width = search_width/2
+    let trial_code = search_low + search_width
+    let volts = (trial_code-16384)*code_step
     alterparam trial_difference=$&volts
     reset
+    option temp=$&temperature
     tran 10n 350n
     meas tran decided find v(dec_buffered) at=$&read_time
     meas tran supply find v(vdd) at=$&read_time
     if decided < supply/2
-      let low = trial
+      let search_low = trial_code
     end
     let step = step + 1
   end
-  let trips[index] = (low + 1 - 16384)*code_step*1000
-  echo "trip point at $&temperature C: $&trips[$&index] mV"
+  let trip_mv = (search_low+1-16384)*code_step*1000
+  echo "trip point at $&temperature C: $&trip_mv mV"
+  if index > 0
+    let vos_hot_mv = trip_mv
+  else
+    let vos_cold_mv = trip_mv
+  end
   let index = index + 1
 end
-let vos_cold_mv = trips[0]
-let vos_hot_mv = trips[1]
 let drift_mv = vos_hot_mv - vos_cold_mv
 print vos_cold_mv vos_hot_mv drift_mv
 .endc

@@ -37,13 +37,17 @@ let gain = mag(v(xcomp.outp)-v(xcomp.outn))
 meas ac preamp_gain find gain at=1e6
 let corner_gain = preamp_gain/sqrt(2)
 meas ac bandwidth_hz when gain=$&corner_gain fall=1
+set gain_value = $&preamp_gain
+set bandwidth_value = $&bandwidth_hz
 
 * Integrate the output noise over 1 MHz to 10 GHz and refer it to the input
 * through the 1 MHz gain. Output offset storage removes noise below the
-* conversion rate, and the two stages roll off far below 10 GHz.
+* conversion rate, and the two stages roll off far below 10 GHz. Note that
+* ngspice gives onoise_total as an rms voltage, not a power.
 noise v(xcomp.outp,xcomp.outn) vdifference dec 20 1e6 1e10
 setplot noise2
-let noise_uv_rms = sqrt(onoise_total)/preamp_gain*1e6
-let bandwidth_mhz = bandwidth_hz/1e6
-print preamp_gain bandwidth_mhz noise_uv_rms
+let noise_gain = $gain_value
+let bandwidth_mhz = $bandwidth_value/1e6
+let noise_uv_rms = onoise_total/noise_gain*1e6
+print noise_gain bandwidth_mhz noise_uv_rms
 .endc

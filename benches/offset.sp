@@ -1,9 +1,13 @@
 Comparator offset after auto-zero
 .include offset_rig.spice
+.param leakage=0
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
+
+* Keep trtol at its default of 7, because the XSPICE bridges would lower it
+* to 1 and nearly double the run time.
 set xtrtol=7
 save topp topn difference xcomp.outp xcomp.outn
 

@@ -31,15 +31,19 @@ Cbias ibias 0 1p
 
 * search tick at the clock rate
 Vtick tick 0 pulse(0 {vdd} 1n 1n 1n {tclk/2-1n} {tclk})
-* search logic
+
+* search logic, in the leakage sequence where the deck asks for it
+Vmode_high mode_high 0 0
+Vmode_low mode_low 0 {leakage*vdd}
 .model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-Asense [dec_buffered tick] [dec_d tick_d] sense_bridge
+Asense [mode_high mode_low dec_buffered tick] [mode_high_d mode_low_d dec_d tick_d] sense_bridge
 Xdec dec_buffered dec vdd 0 sg13g2_buf_1
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/trip_search.vvp"] delay=10p
-Asearch [dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+Asearch [mode_high_d mode_low_d dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + negative_d positive_d trial_d latch_en_d phi_s_d phi_az_d phi_top_d clock_d] search_logic
 
-* clock through 50 ohm
+* The search logic clocks the latch only where it is enabled, because every
+* idle clock edge costs simulation time.
 .model clock_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n)
 Aclock [clock_d] [clock_source] clock_bridge
 Rclock clock_source clk 50

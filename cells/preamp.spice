@@ -5,7 +5,7 @@
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=4 $ 10 uA reference, four 2.5 um fingers, long for matching
 
 * first stage
-XM1 D1N INP T1 VSS sg13_lv_nmos w=32u l=1u ng=4 $ wide for high gm/Id, long for low Vth at 0.505 V
+XM1 D1N INP T1 VSS sg13_lv_nmos w=32u l=1u ng=4 $ wide for gm/Id, long for low Vth at 0.505 V
 XM2 D1P INN T1 VSS sg13_lv_nmos w=32u l=1u ng=4 $ same as XM1
 XM3 T1 IBIAS VSS VSS sg13_lv_nmos w=25u l=2u ng=10 $ 25 uA tail, most of the current, because stage one carries the large load
 XR1 VDD D1P VSS rppd w=0.5u l=47u $ 24 kohm, 0.3 V at 12.5 uA, tau 1.8 ns with the stage two gates
@@ -19,8 +19,8 @@ XR3 VDD D2P VSS rppd w=0.5u l=154u $ 78 kohm, 0.3 V at 3.75 uA, tau 1.2 ns
 XR4 VDD D2N VSS rppd w=0.5u l=154u $ same as XR3
 
 * offset storage
-XC1 OUTP D2P cap_cmim w=12u l=12u $ 218 fF, top plate on the floating latch input
-XC2 OUTN D2N cap_cmim w=12u l=12u $ same as XC1
+XC1 OUTP D2P cap_cmim w=17u l=17u $ 436 fF, twice the minimum against leakage steps, top plate on the floating node
+XC2 OUTN D2N cap_cmim w=17u l=17u $ same as XC1
 
 * auto-zero switches
 XLS PHI_AZ AZ AZB VDD VDDHV VSS level_shifter

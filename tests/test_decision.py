@@ -59,3 +59,20 @@ def test_bad_input_fails():
     bad[5] = numpy.nan
     with pytest.raises(ValueError):
         decision.delay_ns(time, clock, bad, VDD, 0, 35e-9, True)
+
+
+def test_command_line_takes_the_worst_case(tmp_path, capsys):
+    time, clock, output = waveforms(10, 14, True)
+    path = tmp_path / "decision.txt"
+    numpy.savetxt(path, numpy.column_stack((time, clock, time, output)))
+    decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high", "0", "35e-9", "low"])
+    assert capsys.readouterr().out.strip().endswith("delay_ns = 1000")
+    decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high"])
+    assert capsys.readouterr().out.strip().endswith("delay_ns = 4")
+
+
+def test_command_line_rejects_a_garbled_file(tmp_path):
+    path = tmp_path / "decision.txt"
+    path.write_text("0 1.2 0\n")
+    with pytest.raises(ValueError):
+        decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high"])

@@ -46,14 +46,20 @@ def delay_ns(time_s, clock_v, output_v, vdd, fire_after_s, read_at_s, want_high)
 
 
 def main(argv):
-    if len(argv) != 6:
-        sys.exit("usage: decision.py WRDATA VDD FIRE_AFTER_S READ_AT_S HIGH|LOW  (wrdata vectors: clock, output)")
+    cases = argv[3:]
+    if len(cases) < 3 or len(cases) % 3:
+        sys.exit("usage: decision.py WRDATA VDD FIRE_AFTER_S READ_AT_S HIGH|LOW [FIRE_AFTER_S READ_AT_S HIGH|LOW ...]"
+                 "  (wrdata vectors: clock, output; prints the worst delay)")
     data = numpy.loadtxt(argv[1], ndmin=2)
     if data.shape[1] != 4:
         raise ValueError(f"{argv[1]}: {data.shape[1]} columns, expected time/value pairs of clock and output")
-    want = {"high": True, "low": False}[argv[5].lower()]
-    result = delay_ns(data[:, 0], data[:, 1], data[:, 3], float(argv[2]), float(argv[3]), float(argv[4]), want)
-    print(f"delay_ns = {result:.4g}")
+    worst = 0.0
+    for fire, read, sign in zip(cases[0::3], cases[1::3], cases[2::3]):
+        want = {"high": True, "low": False}[sign.lower()]
+        delay = delay_ns(data[:, 0], data[:, 1], data[:, 3], float(argv[2]), float(fire), float(read), want)
+        print(f"decision: fire after {float(fire) * 1e9:.2f} ns, read at {float(read) * 1e9:.2f} ns, {sign}: {delay:.4g} ns")
+        worst = max(worst, delay)
+    print(f"delay_ns = {worst:.4g}")
 
 
 if __name__ == "__main__":

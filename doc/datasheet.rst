@@ -1,0 +1,148 @@
+eggzero datasheet
+=================
+
+eggzero is a 10-bit, 1 MS/s fully differential successive-approximation ADC for the IHP SG13G2 process.
+Its comparator is a resistively loaded two-stage preamplifier with output offset storage ahead of a
+StrongARM latch. The preamplifier is auto-zeroed in every conversion, so the input-referred offset stays
+below one LSB from -40 C to 125 C without trim.
+
+Every figure below names the run that made it and says whether it comes from the schematic, an extracted
+layout or the model. No layout has been drawn yet, so every transistor figure is from the schematic with
+estimated wire loads. Figures that the specification asks for but that are not measured yet are listed as
+open, never left out.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Core supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Switch drive supply VDDHV
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input common mode
+     - 0.50
+     - 0.55
+     - 0.60
+     - V
+   * - Differential full scale
+     -
+     - +-1.0
+     -
+     - V
+   * - Reference REFP, REFN
+     -
+     - 1.05, 0.05
+     -
+     - V
+   * - Bias current into IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - Clock
+     -
+     - 14
+     -
+     - MHz
+
+At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
+source, which is above the kit's 3.3 V gate rating at 27 C. Switching overshoot in the level shifters adds
+up to 0.14 V for about 50 ps (sampler bench, fast_hot). You should keep VDDHV at 3.3 V where the lifetime
+of the part matters more than the drive margin.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VINP, VINN
+     - input
+     - differential input, sampled on the DAC bottom plates
+   * - REFP, REFN
+     - input
+     - reference, 1 V differential
+   * - IBIAS
+     - input
+     - 10 uA bias current into the pin
+   * - CLK
+     - input
+     - 14 MHz conversion clock, 0 to VDD
+   * - RST_N
+     - input
+     - reset, asserted low asynchronously, released synchronously
+   * - DATA[9:0]
+     - output
+     - offset binary code, 0 at -FS and 1023 at +FS
+   * - DONE
+     - output
+     - high for one cycle when DATA changes
+   * - VDD, VDDHV, VSS
+     - supply
+     - core, switch drive, ground
+
+Transfer function
+-----------------
+
+The ideal code is floor(Vin/LSB + 512), clamped to 0 to 1023, with LSB = 1 V/512 = 1.953 mV. The DAC's
+terminating unit samples the input like every bit and is driven to REFN on the positive side and REFP on
+the negative side during the trials, so the threshold of code D lies exactly at (D - 512) LSB.
+
+Conversion timing
+-----------------
+
+One conversion takes 14 cycles of the 14 MHz clock. The preamplifier is auto-zeroed before the input is
+tracked, so a step of the input during auto-zero cannot be stored as offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Rising edge
+     - Falling edge
+   * - 0
+     - DATA loads, DONE rises, drivers high-impedance, top plates clamped
+     - auto-zero starts
+   * - 1
+     -
+     - auto-zero ends
+   * - 2
+     - tracking starts
+     -
+   * - 3
+     - top plates released (sampling instant)
+     - tracking ends
+   * - 4
+     - drivers enabled, trial code 1000000000
+     - latch fires for bit 9
+   * - 5 to 13
+     - previous decision stored, next trial bit set
+     - latch fires for bits 8 to 0
+
+The first DONE after reset is suppressed, because no conversion has finished.
+
+Performance
+-----------
+
+PERFORMANCE_TABLE
