@@ -56,6 +56,10 @@ Xcdac topp topn bp bp bp bp bp bp bp bp bp bp bp bn bn bn bn bn bn bn bn bn bn b
 Xcomp topp topn phi_az clk latch_en ibias dec decb vdd vddhv 0 comparator
 Xdec dec_buffered dec vdd 0 sg13g2_buf_1
 
+* Start the floating top plates at VCM. From an arbitrary operating point the
+* first clamp would pull VCM away, and it recovers too slowly for one decision.
+.ic v(topp)=0.55 v(topn)=0.55
+
 .control
 set num_threads=1
 save dec_buffered vdd

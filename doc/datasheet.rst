@@ -145,4 +145,50 @@ The first DONE after reset is suppressed, because no conversion has finished.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures are from the schematic with estimated wire loads, at the corner named. Offset, codes and power
+are transistor figures; rows that need the real-number model are not measured yet and are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Run
+   * - Code error, 20 DC inputs
+     - tt
+     - 0 LSB
+     - conversion bench at tt
+   * - Code error, 20 DC inputs
+     - slow_hot (ss, 1.08 V, 125 C)
+     - 1 LSB
+     - conversion bench at slow_hot
+   * - Comparator offset after auto-zero
+     - tt, 10 fixed seeds
+     - -0.04 mV mean, 0.12 mV sigma
+     - offset bench
+   * - Decision time, 0.5 mV overdrive after a full-scale residue of the other sign
+     - slow_cold
+     - 4.7 ns
+     - decision bench
+   * - Power, all pins
+     - tt, 1.2 V, 3.3 V, 27 C, 1 MS/s
+     - 100 uW
+     - power bench
+   * - MSB settling to 0.25 LSB
+     - slow_hot
+     - 5.7 ns
+     - dac_driver bench
+   * - Tracking time constant
+     - slow_hot
+     - 1.9 ns
+     - sampler bench
+   * - Leakage trip shift after ten trials at +-0.9 FS
+     - fast_hot
+     - -0.11 mV
+     - leakage bench
+   * - SNDR, DNL, INL
+     -
+     - not measured yet
+     - need the real-number model

@@ -53,3 +53,11 @@ doubled the run time of the whole converter (0.6 us at tt: 28.7 s against 13.7 s
 inverter per request for the PMOS gates, and the NMOS gates take the buffered requests directly. The
 two devices of a stage overlap for one inverter delay at a change of bit, which draws a few femtocoulombs
 from REFP. It settles in 5.7 ns at slow_hot (dac_driver bench).
+
+Power bench time step
+---------------------
+The power bench, with the SAR control as its gate-level netlist on the kit's transistor-level cells,
+stopped with a too-small time step on the VDD node at a clock edge in every run with the time step capped
+at 1 ns or 0.5 ns, at reltol 1e-3 or 1e-4, with the trap method, with ngspice's sparse solver, with a
+lower gmin, and with 19 pF of decoupling on VDD (power bench, tt). Capping the step at 0.1 ns with reltol
+1e-4 cleared it. The run then takes about 16 minutes of CPU for its 1.3 us.
