@@ -61,3 +61,44 @@ stopped with a too-small time step on the VDD node at a clock edge in every run 
 at 1 ns or 0.5 ns, at reltol 1e-3 or 1e-4, with the trap method, with ngspice's sparse solver, with a
 lower gmin, and with 19 pF of decoupling on VDD (power bench, tt). Capping the step at 0.1 ns with reltol
 1e-4 cleared it. The run then takes about 16 minutes of CPU for its 1.3 us.
+
+Preamplifier stage one too slow
+-------------------------------
+The first stage reached a time constant of 3.6 ns, because the gates of the second stage were its load.
+Most of the current moved to stage one (25 uA against 7.5 uA) and the stage-two pair shrank to 7 um by
+1 um, which gives at most 1.8 ns and 1.25 ns over the corners (preamp AC deck, five corners).
+
+Latch hysteresis
+----------------
+Decisions depended on the previous decision by millivolts, because the SR latch loaded the two
+StrongARM outputs differently in each state. Equal inverters between the StrongARM and the NOR latch
+removed it.
+
+Latch offset
+------------
+At a 0.3 V input common mode the PMOS input pair runs in strong inversion, so its mismatch is large and
+the cross-coupled pairs reach the input almost one to one. The latch offset is 5.7 to 5.9 mV sigma
+(latch-only search, tt, 20 seeds), above its 5 mV share of the budget. Divided by a preamplifier gain of
+at least 16 it adds about 0.37 mV sigma at the input, inside the budget line for the latch term.
+
+Leakage of the floating latch inputs
+------------------------------------
+With 218 fF storage capacitors the trip point moved by 0.14 mV after ten saturated trials at fast_hot
+(leakage bench). Doubling them to 436 fF brought it to 0.115 mV, still above the 0.1 mV budget. About two
+thirds of the rest is drift of the top plates, through the sampler's top-plate switches and the
+stage-one gates.
+
+Offset bench
+------------
+Icarus under d_cosim cannot run a second transient after a reset, so the raw and auto-zeroed searches
+share one transient. Verilog delays and a digital ring oscillator both caused time-reversal errors in
+the Icarus shim, so the search logic steps on a pulse from the bench. The XSPICE bridges lower trtol to 1,
+and `set xtrtol=7` restores the default. A run takes 100 to 135 s at tt, mostly at the sampler's phase
+edges, against a plan of 15 s.
+
+SAR control
+-----------
+The Icarus shim of d_cosim holds at most 32 bits a port and hung on the 36-bit output vector, so the
+wrapper has two output ports. PHI_S rises on a rising edge and falls on a falling edge, so it is the AND
+of a rising-edge and a falling-edge register, the one output that is not a register itself; only one of
+its inputs moves at each edge. Synthesis merged DRV and LATCH_EN into one flop until both were kept.
