@@ -29,7 +29,7 @@ the status of that run is in the README's results table and in ``signoff/pending
        2.5 mV at 3 sigma.
      - serious
      - Two cascaded stages of at least 3.5 each, gain of at least 12 at every corner.
-     - offset bench prints preamp_gain beside vos_mv; row offset_az
+     - offset bench prints preamp_gain beside vos_mv; project row preamp_gain; row offset_az
    * - 3
      - A PMOS-input StrongARM resets both outputs low, the forbidden input of a NAND SR latch, so the
        decision is lost at every reset.
@@ -47,7 +47,7 @@ the status of that run is in the README's results table and in ``signoff/pending
        moves the trip point by up to 2.5 mV with the code history.
      - serious
      - sg13_hv NMOS auto-zero switches with their own level shifter, storage capacitors of at least 200 fF.
-     - offset bench real-sequence case (trip_shift_mv); codes at fast_hot
+     - leakage bench, the real-sequence case (trip_shift_mv) in project row trip_shift; codes at fast_hot
    * - 6
      - At VDDHV = 3.6 V the level shifters and a sampling switch at VIN = 0 V see 3.6 V gate voltage, above
        the kit's 3.3 V rating at 27 C.
@@ -116,6 +116,7 @@ the status of that run is in the README's results table and in ``signoff/pending
    * - R2-4
      - The model has no tracking time constant, so the near-Nyquist SNDR row cannot see a slow sampler.
      - serious
-     - The sampler's time constant and its spread over the input range are measured on transistors.
+     - The sampler's time constant and its spread over the input range are measured on transistors; the
+       model's tracking term waits for the model.
      - project rows tracking_tau and tracking_spread (sampler bench); the model term is pending with the
        model

@@ -21,8 +21,8 @@ figure() {
 for bench in tb_sar_control tb_reset; do
   echo "compiling $bench"
   iverilog -g2012 -o "$build/$bench.vvp" "$root/rtl/sar_control.sv" "$root/tests/logic/$bench.sv"
-  echo "running $bench"
-  vvp -n "$build/$bench.vvp" | tee "$build/$bench.log"
+  echo "running $bench, log in $build/$bench.log"
+  vvp -n "$build/$bench.vvp" > "$build/$bench.log"
 done
 
 # Print figures

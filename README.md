@@ -21,30 +21,37 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ## Results
 
-Figures from the runs named in the last column. Every transistor figure is from the schematic with
-estimated wire loads, because no layout has been drawn yet; nothing here is from an extracted layout or
-the model. The CI run of `signoff run signoff/eggzero.toml` prints the full table at every corner, and
-`signoff/pending` lists every row that is not met or not built, with its reason.
+Figures from `make test` in a clean clone of commit c28a89a on 2026-12-24 (`signoff run
+signoff/eggzero.toml`, all five corners), unless the last column names another run. Every transistor
+figure is from the schematic with estimated wire loads, because no layout has been drawn yet; nothing here
+is from an extracted layout or the model. `signoff/pending` lists every row that is not met or not built,
+with its reason.
 
-| Row | Limit | Figure | Source | Run |
+| Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| codes_typical | at most 2 LSB | 0 LSB on all 20 inputs | schematic | conversion bench at tt, by hand with the conversion command |
-| codes | at most 2 LSB | 1 LSB at slow_hot (code 52 for 51 at -0.9 FS, 0.50 V) | schematic | `signoff sim signoff/eggzero.toml conversion --corner slow_hot` |
-| zero_scale (project) | 0 LSB | 0 LSB at tt and slow_hot | schematic | the same two runs |
-| decision_time | at most 15 ns | 4.67 ns at slow_cold | schematic | `signoff sim signoff/eggzero.toml decision --corner slow_cold` |
-| power | at most 400 uW | 100 uW (VDD 67.5, VDDHV 17.0, REFP 12.9, REFN -0.7, IBIAS 3.2, CLK 0.2) | schematic, gate-level logic | power deck at tt with the time step capped at 0.1 ns, by hand |
-| dac_settling (project) | at most 20 ns | 5.67 ns at slow_hot | schematic | `signoff sim signoff/eggzero.toml dac_driver --corner slow_hot` |
-| tracking_tau (project) | at most 3 ns | 1.92 ns at slow_hot | schematic | sampler bench by hand at slow_hot |
-| tracking_spread (project) | at most 0.1 ns | 0.091 ns at slow_hot | schematic | sampler bench by hand at slow_hot |
-| hv_gate_max (project) | at most 3.6 V | 3.74 V at fast_hot, unmet | schematic | `signoff sim signoff/eggzero.toml sampler --corner fast_hot` |
-| shifter_cross (project) | at most 5 ns | 1.64 ns at ss, 1.08 V, 3.6 V, -40 C | schematic | level shifter bench by hand |
-| trip_shift (project) | within 0.1 mV | -0.114 mV at fast_hot, unmet | schematic | `signoff sim signoff/eggzero.toml leakage --corner fast_hot` |
-| offset_az | within 1.9 mV, mean and 3 sigma | -0.03 mV mean, 0.12 mV sigma over seeds 1 to 10 at tt | schematic | offset bench by hand, ten fixed seeds |
-| model_agreement, dnl, inl, sndr, logic_bench | | not built yet | | see `signoff/pending` |
+| offset_az | within 1.9 mV, mean and 3 sigma | 0.53 mV (tt, 20 samples) | schematic | sign-off run |
+| offset_raw (stretch) | none | -2.73 mV (tt, 20 samples) | schematic | sign-off run |
+| codes_typical, codes | at most 2 LSB | 0 LSB at every corner, 20 inputs each | schematic, logic in Icarus | sign-off run |
+| decision_time | at most 15 ns | 5.71 ns at slow_hot | schematic | sign-off run |
+| power | at most 400 uW | 100.1 uW at tt | schematic, gate-level logic | sign-off run |
+| reset | 0 unknown outputs | 0 | RTL in Icarus | sign-off run |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 9.07 ns, 0.10 ns | routed netlist | sign-off run |
+| flow_violations | 0 | 0 | routed netlist | sign-off run |
+| zero_scale (project) | 0 LSB | 0 LSB | schematic | sign-off run |
+| preamp_gain (project) | at least 12 | 28.0 (tt, 20 samples) | schematic | sign-off run |
+| trip_shift (project) | within 0.1 mV | -0.114 mV at fast_hot, unmet | schematic | sign-off run |
+| tracking_tau (project) | at most 3 ns | 1.92 ns at slow_hot | schematic | sign-off run |
+| tracking_spread (project) | at most 0.1 ns | 0.091 ns at slow_hot | schematic | sign-off run |
+| sampler_shifters (project) | at most 5 ns | 3.11 ns at slow_hot | schematic | sign-off run |
+| hv_gate_max (project) | at most 3.6 V | 3.74 V at fast_hot, unmet | schematic | sign-off run |
+| shifter_cross (project) | at most 5 ns | 1.64 ns | schematic | sign-off run |
+| dac_settling (project) | at most 20 ns | 5.67 ns at slow_hot | schematic | sign-off run |
+| model_agreement, dnl, sndr, logic_bench, inl, drift | | not built yet | | `signoff/pending` |
 
-The logic figures come from `bash tests/logic/run.sh` (rtl_failures = 0, reset_unknowns = 0) and the
-stock OpenROAD flow, `bash flow/run.sh` (setup slack 9.07 ns, hold slack 0.10 ns, no routing
-violations, at 14 MHz over the slow and fast corners with a 5% derate).
+Power at tt splits into VDD 67.5 uW, VDDHV 17.0, REFP 12.9, REFN -0.7, IBIAS 3.2 and CLK 0.2 uW (power
+bench output at tt, by hand). The whole of `.ci/run` took 23 minutes on 8 cores, of which the sign-off run took 23. The offset bench
+takes 100 to 135 s a sample, and the conversion bench about 12 minutes a corner, so a machine with two
+cores will need about three times as long.
 
 ## Use
 
