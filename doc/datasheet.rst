@@ -145,9 +145,9 @@ The first DONE after reset is suppressed, because no conversion has finished.
 Performance
 -----------
 
-Figures are from the schematic with estimated wire loads, at the corner named. Offset, codes and power
-are transistor figures; rows that need the real-number model are not measured yet and are listed in
-``signoff/pending``.
+Figures are from the schematic with estimated wire loads, from `make test` in a clean clone of commit
+4037513 on 2026-12-24 (the sign-off run) unless the run column says otherwise. Rows that need the
+real-number model are not measured yet and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -156,39 +156,51 @@ are transistor figures; rows that need the real-number model are not measured ye
      - Condition
      - Value
      - Run
-   * - Code error, 20 DC inputs
-     - tt
+   * - Code error, 20 DC inputs at 0.50, 0.55 and 0.60 V common mode
+     - every corner
      - 0 LSB
-     - conversion bench at tt
-   * - Code error, 20 DC inputs
-     - slow_hot (ss, 1.08 V, 125 C)
-     - 1 LSB
-     - conversion bench at slow_hot
+     - sign-off run, conversion bench
+   * - Comparator offset after auto-zero, mean and 3 sigma
+     - tt, 20 fixed seeds
+     - 0.53 mV
+     - sign-off run, offset bench
+   * - Comparator offset without auto-zero, mean and 3 sigma
+     - tt, 20 fixed seeds
+     - 2.9 mV
+     - sign-off run, offset bench
    * - Comparator offset after auto-zero
-     - tt, 10 fixed seeds
-     - -0.04 mV mean, 0.12 mV sigma
-     - offset bench
+     - fast_hot, 10 fixed seeds
+     - -0.09 mV mean, 0.34 mV sigma
+     - offset bench by hand
+   * - Preamplifier gain
+     - tt, 20 fixed seeds
+     - 28.0 V/V at least
+     - sign-off run, offset bench
    * - Decision time, 0.5 mV overdrive after a full-scale residue of the other sign
-     - slow_cold
-     - 4.7 ns
-     - decision bench
+     - slow_hot, slow_cold
+     - 5.7 ns, 4.7 ns
+     - sign-off run, decision bench
    * - Power, all pins
      - tt, 1.2 V, 3.3 V, 27 C, 1 MS/s
      - 100 uW
-     - power bench
+     - sign-off run, power bench
    * - MSB settling to 0.25 LSB
      - slow_hot
      - 5.7 ns
-     - dac_driver bench
-   * - Tracking time constant
+     - sign-off run, dac_driver bench
+   * - Tracking time constant, spread over the input range
      - slow_hot
-     - 1.9 ns
-     - sampler bench
-   * - Leakage trip shift after ten trials at +-0.9 FS
+     - 1.9 ns, 0.091 ns
+     - sign-off run, sampler bench
+   * - Trip shift after ten trials at +-0.9 FS (leakage)
      - fast_hot
      - -0.11 mV
-     - leakage bench
-   * - SNDR, DNL, INL
+     - sign-off run, leakage bench
+   * - Comparator noise, input referred (an estimate from .noise)
+     - slow_hot
+     - 147 uV rms
+     - noise deck by hand
+   * - SNDR, DNL, INL, drift
      -
      - not measured yet
-     - need the real-number model
+     - need the real-number model, or a run outside CI

@@ -21,7 +21,7 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ## Results
 
-Figures from `make test` in a clean clone of commit c28a89a on 2026-12-24 (`signoff run
+Figures from `make test` in a clean clone of commit 4037513 on 2026-12-24 (`signoff run
 signoff/eggzero.toml`, all five corners), unless the last column names another run. Every transistor
 figure is from the schematic with estimated wire loads, because no layout has been drawn yet; nothing here
 is from an extracted layout or the model. `signoff/pending` lists every row that is not met or not built,
@@ -49,7 +49,7 @@ with its reason.
 | model_agreement, dnl, sndr, logic_bench, inl, drift | | not built yet | | `signoff/pending` |
 
 Power at tt splits into VDD 67.5 uW, VDDHV 17.0, REFP 12.9, REFN -0.7, IBIAS 3.2 and CLK 0.2 uW (power
-bench output at tt, by hand). The whole of `.ci/run` took 23 minutes on 8 cores, of which the sign-off run took 23. The offset bench
+bench output at tt, by hand). The whole of `.ci/run` took 1358 s (23 minutes) on 8 cores, nearly all of it in the sign-off run. The offset bench
 takes 100 to 135 s a sample, and the conversion bench about 12 minutes a corner, so a machine with two
 cores will need about three times as long.
 
