@@ -21,15 +21,15 @@ $(BUILD)/cells/%.spice: cells/%_gen.py
 	$(PYTHON) $< > $@
 
 # co-simulation images for ngspice
-logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp
+logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp $(BUILD)/benches/offset_search.vvp
 
 $(BUILD)/logic/sar_cosim.vvp: rtl/sar_control.sv benches/sar_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
 
-$(BUILD)/benches/trip_search.vvp: benches/trip_search.sv
+$(BUILD)/benches/%.vvp: benches/%.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -s $(basename $(notdir $@)) -o $@ $^
+	iverilog -g2012 -s $* -o $@ $^
 
 # gate-level netlist on the kit's cells
 gates: $(BUILD)/logic/sar_control_gates.spice
@@ -66,7 +66,3 @@ convert: build
 
 clean:
 	rm -rf $(BUILD)
-
-# stretch drift row, too long for CI: one sample at one corner by hand
-drift: build
-	signoff sim benches/drift.toml drift --corner tt

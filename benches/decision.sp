@@ -4,6 +4,7 @@ Comparator decision time after a full-scale residue
 .include ../cells/latch.spice
 .include ../cells/level_shifter.spice
 .include ../cells/sampler.spice
+.include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
 .include ../cells/dac_driver.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -95,7 +96,8 @@ Rminus input_minus_source vinn 50
 
 * circuit under test
 Xsampler vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-+ topp topn phi_s phi_top refp refn vdd vddhv 0 sampler
++ phi_s vdd vddhv 0 sampler
+Xclamp topp topn phi_top refp refn vdd vddhv 0 top_clamp
 Xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
 Xdriver up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 drv
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt refp refn vdd 0 dac_driver

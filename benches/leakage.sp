@@ -1,6 +1,13 @@
 Comparator trip shift from floating-node leakage
+.include ../cells/comparator.spice
+.include ../cells/preamp.spice
+.include ../cells/latch.spice
+.include ../cells/level_shifter.spice
+.include ../cells/top_clamp.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include offset_rig.spice
 .param leakage=1
+.param drift=0
 .option method=gear reltol=1e-4
 
 .control
@@ -9,22 +16,24 @@ set num_threads=1
 * Keep trtol at its default of 7, because the XSPICE bridges would lower it
 * to 1 and nearly double the run time.
 set xtrtol=7
-save topp topn difference xcomp.outp xcomp.outn
+save mark topp topn difference xcomp.outp xcomp.outn
 
 * Run two conversions: gain pair, reference, ten full-scale trials of one sign, reference
-tran 10n 2.46u
+tran 10n 2.4u
 let tclk = 71.4e-9
-let before_fire = 1.51e-9 + tclk/2 - 2e-9
 let latch_difference = v(xcomp.outp)-v(xcomp.outn)
 let top_difference = v(topp)-v(topn)
 
-* Sample the latch inputs just before each probe trial fires
-let t_low = before_fire + 4*tclk
-let t_high = before_fire + 5*tclk
-let t_first = before_fire + 6*tclk
-let t_last = before_fire + 17*tclk
-let t_first_b = before_fire + 22*tclk
-let t_last_b = before_fire + 33*tclk
+* Sample the latch inputs 4 ns before each probe trial fires; trial k of a block
+* fires half a cycle after the rising edge of its cycle 4 + k
+meas tran first_start when v(mark)=0.5 rise=1
+meas tran second_start when v(mark)=0.5 rise=2
+let t_low = first_start + 4.5*tclk - 4e-9
+let t_high = first_start + 5.5*tclk - 4e-9
+let t_first = first_start + 6.5*tclk - 4e-9
+let t_last = first_start + 17.5*tclk - 4e-9
+let t_first_b = second_start + 4.5*tclk - 4e-9
+let t_last_b = second_start + 15.5*tclk - 4e-9
 meas tran out_low find latch_difference at=$&t_low
 meas tran out_high find latch_difference at=$&t_high
 meas tran in_low find top_difference at=$&t_low

@@ -2,6 +2,7 @@ Sampler testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/level_shifter.spice
 .include ../cells/sampler.spice
+.include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
 .option method=gear reltol=1e-4
 
@@ -41,7 +42,8 @@ RINP inp_source vinp 50
 RINN inn_source vinn 50
 
 XDUT vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-+ topp topn phi_s phi_top refp refn vdd vddhv 0 sampler
++ phi_s vdd vddhv 0 sampler
+XCLAMP topp topn phi_top refp refn vdd vddhv 0 top_clamp
 XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
 
 .tran 50p 255n
@@ -50,19 +52,19 @@ XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 b
 set num_threads=1
 save inp_source inn_source vinp vinn topp topn phi_s phi_top vddhv vdd_source vddhv_source
 save bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-save xdut.gatesample xdut.gatetop xdut.vcm
-save vdd xdut.gatesampleb xdut.gatetopb xdut.dummygate
+save xdut.gatesample xclamp.gatetop xclamp.vcm
+save vdd xdut.gatesampleb xclamp.gatetopb xdut.dummygate
 save xdut.xshiftsample.cascodex xdut.xshiftsample.cascodey xdut.xshiftsample.nodex xdut.xshiftsample.nodey
 save xdut.xshiftsample.outbuf xdut.xshiftsample.outbbuf
-save xdut.xshifttop.cascodex xdut.xshifttop.cascodey xdut.xshifttop.nodex xdut.xshifttop.nodey
-save xdut.xshifttop.outbuf xdut.xshifttop.outbbuf
+save xclamp.xshifttop.cascodex xclamp.xshifttop.cascodey xclamp.xshifttop.nodex xclamp.xshifttop.nodey
+save xclamp.xshifttop.outbuf xclamp.xshifttop.outbbuf
 run
 
 * form the settling error of each side
 let bottomp = (512*v(bp9) + 256*v(bp8) + 128*v(bp7) + 64*v(bp6) + 32*v(bp5) + 16*v(bp4) + 8*v(bp3) + 4*v(bp2) + 2*v(bp1) + v(bp0) + v(bpt)) / 1024
 let bottomn = (512*v(bn9) + 256*v(bn8) + 128*v(bn7) + 64*v(bn6) + 32*v(bn5) + 16*v(bn4) + 8*v(bn3) + 4*v(bn2) + 2*v(bn1) + v(bn0) + v(bnt)) / 1024
-let errorp = v(inp_source) - bottomp + v(topp) - v(xdut.vcm)
-let errorn = v(inn_source) - bottomn + v(topn) - v(xdut.vcm)
+let errorp = v(inp_source) - bottomp + v(topp) - v(xclamp.vcm)
+let errorn = v(inn_source) - bottomn + v(topn) - v(xclamp.vcm)
 let errord = errorp - errorn
 let sourcep = v(inp_source)
 let sourcen = v(inn_source)
@@ -113,8 +115,8 @@ let top_rise = 1u
 let top_fall = 1u
 meas tran sample_rise trig v(phi_s) val=$&half rise=1 targ v(xdut.gatesample) val=$&halfhv rise=1
 meas tran sample_fall trig v(phi_s) val=$&half fall=1 targ v(xdut.gatesample) val=$&halfhv fall=1
-meas tran top_rise trig v(phi_top) val=$&half rise=1 targ v(xdut.gatetop) val=$&halfhv rise=1
-meas tran top_fall trig v(phi_top) val=$&half fall=1 targ v(xdut.gatetop) val=$&halfhv fall=1
+meas tran top_rise trig v(phi_top) val=$&half rise=1 targ v(xclamp.gatetop) val=$&halfhv rise=1
+meas tran top_fall trig v(phi_top) val=$&half fall=1 targ v(xclamp.gatetop) val=$&halfhv fall=1
 let delay_worst = max(max(sample_rise, sample_fall), max(top_rise, top_fall))
 let shifter_delay_ns = delay_worst * 1e9
 
@@ -128,14 +130,14 @@ let nodex_xshiftsample = v(xdut.xshiftsample.nodex)
 let nodey_xshiftsample = v(xdut.xshiftsample.nodey)
 let outbuf_xshiftsample = v(xdut.xshiftsample.outbuf)
 let outbbuf_xshiftsample = v(xdut.xshiftsample.outbbuf)
-let output_xshifttop = v(xdut.gatetop)
-let outputb_xshifttop = v(xdut.gatetopb)
-let cascodex_xshifttop = v(xdut.xshifttop.cascodex)
-let cascodey_xshifttop = v(xdut.xshifttop.cascodey)
-let nodex_xshifttop = v(xdut.xshifttop.nodex)
-let nodey_xshifttop = v(xdut.xshifttop.nodey)
-let outbuf_xshifttop = v(xdut.xshifttop.outbuf)
-let outbbuf_xshifttop = v(xdut.xshifttop.outbbuf)
+let output_xshifttop = v(xclamp.gatetop)
+let outputb_xshifttop = v(xclamp.gatetopb)
+let cascodex_xshifttop = v(xclamp.xshifttop.cascodex)
+let cascodey_xshifttop = v(xclamp.xshifttop.cascodey)
+let nodex_xshifttop = v(xclamp.xshifttop.nodex)
+let nodey_xshifttop = v(xclamp.xshifttop.nodey)
+let outbuf_xshifttop = v(xclamp.xshifttop.outbuf)
+let outbbuf_xshifttop = v(xclamp.xshifttop.outbbuf)
 foreach shifter xshiftsample xshifttop
   let output = output_$shifter
   let outputb = outputb_$shifter
@@ -174,8 +176,8 @@ end
 let gate_max = max(gate_max, vecmax(abs(v(xdut.gatesample) - v(xdut.dummygate))))
 let gate_max = max(gate_max, vecmax(abs(v(xdut.gatesample))))
 let gate_max = max(gate_max, vecmax(abs(v(xdut.gatesample) - v(vddhv))))
-foreach node topp topn xdut.vcm
-  let gate_max = max(gate_max, vecmax(abs(v(xdut.gatetop) - v($node))))
+foreach node topp topn xclamp.vcm
+  let gate_max = max(gate_max, vecmax(abs(v(xclamp.gatetop) - v($node))))
 end
 let hv_gate_max_v = gate_max
 

@@ -1,5 +1,5 @@
 * Preamplifier with output offset storage
-.subckt preamp INP INN PHI_AZ CLK IBIAS OUTP OUTN VDD VDDHV VSS
+.subckt preamp INP INN PHI_AZ IBIAS OUTP OUTN D2P D2N VDD VDDHV VSS
 
 * bias mirror
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=4 $ 10 uA reference, four 2.5 um fingers, long for matching

@@ -1,10 +1,9 @@
 * Bottom-plate sampler
 .subckt sampler VINP VINN BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPT BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BNT
-+ TOPP TOPN PHI_S PHI_TOP REFP REFN VDD VDDHV VSS
++ PHI_S VDD VDDHV VSS
 
-* gate level shifters
+* gate level shifter
 XSHIFTSAMPLE PHI_S GATESAMPLE GATESAMPLEB VDD VDDHV VSS level_shifter
-XSHIFTTOP PHI_TOP GATETOP GATETOPB VDD VDDHV VSS level_shifter
 
 * Scale the switches with the bit at 0.094 um of width per unit, so every bit has
 * the same Ron*C. Narrow hv NMOS do not scale with width, so the small bits were
@@ -65,17 +64,5 @@ XDUMN6 BN6 DUMMYGATE BN6 VSS sg13_hv_nmos w=0.75u l=0.6u $ same as the positive 
 XDUMN5 BN5 DUMMYGATE BN5 VSS sg13_hv_nmos w=0.375u l=0.6u $ same as the positive side
 XDUMN4 BN4 DUMMYGATE BN4 VSS sg13_hv_nmos w=0.19u l=0.6u $ same as the positive side
 XDUMN3 BN3 DUMMYGATE BN3 VSS sg13_hv_nmos w=0.15u l=0.6u $ same as the positive side
-
-* top-plate clamps
-XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ about 1 ns of tracking tau at slow_hot
-XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ same as XTOPP
-
-* Split the divider into equal halves, so vcm stays at the midpoint of REFP and
-* REFN at every resistor corner.
-XDIVIDERP REFP vcm VSS rppd w=0.5u l=240u $ 125 kohm, 4 uA from the reference
-XDIVIDERN vcm REFN VSS rppd w=0.5u l=240u $ same as XDIVIDERP
-
-* vcm decoupling
-XDECOUPLE vcm VSS cap_cmim w=80u l=80u $ 9.6 pF, stiff against the top-plate charge
 
 .ends sampler
