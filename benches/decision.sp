@@ -33,15 +33,13 @@ Cbias ibias 0 1p
 * search tick at the clock rate
 Vtick tick 0 pulse(0 {vdd} 1n 1n 1n {tclk/2-1n} {tclk})
 
-* search logic in its decision-time sequence
-Vmode_high mode_high 0 {vdd}
-Vmode_low mode_low 0 0
+* search logic
 .model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-Asense [mode_high mode_low dec_buffered tick] [mode_high_d mode_low_d dec_d tick_d] sense_bridge
+Asense [dec_buffered tick] [dec_d tick_d] sense_bridge
 Xdec dec_buffered dec vdd 0 sg13g2_buf_1
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/trip_search.vvp"] delay=10p
-Asearch [mode_high_d mode_low_d dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
-+ negative_d positive_d trial_d latch_en_d phi_s_d phi_az_d phi_top_d clock_d] search_logic
+Asearch [dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++ mark_d negative_d positive_d trial_d latch_en_d phi_s_d phi_az_d phi_top_d clock_d] search_logic
 
 * Decode the trial: code 512, or all bits up or down for a full-scale residue
 .model gate_and d_and(rise_delay=10p fall_delay=10p input_load=1f)
@@ -85,8 +83,8 @@ Xbuf_dn0 dn0 down_low_a vdd 0 sg13g2_buf_2
 
 * input from the search code
 .model level_bridge dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=1n t_fall=1n)
-Alevel [c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14]
-+ [a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14] level_bridge
+Alevel [mark_d c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14]
++ [mark a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14] level_bridge
 Bdifference difference 0 v=code_step*(v(a0)+2*v(a1)+4*v(a2)+8*v(a3)+16*v(a4)+32*v(a5)+64*v(a6)+128*v(a7)
 + +256*v(a8)+512*v(a9)+1024*v(a10)+2048*v(a11)+4096*v(a12)+8192*v(a13)+16384*v(a14)-16384)
 Bplus input_plus_source 0 v=input_common_mode+v(difference)/2
@@ -109,15 +107,22 @@ set num_threads=1
 * Keep trtol at its default of 7, because the XSPICE bridges would lower it
 * to 1 and nearly double the run time.
 set xtrtol=7
-save clk dec difference vdd
+save clk dec difference mark
 
 * Search the trip point, then run two conversions with 0.5 mV of overdrive
 tran 10n 6.01u
 let tclk = 71.4e-9
-let start = 1.51e-9
-let half_vdd = v(vdd)[0]/2
-meas tran trip find v(difference) at=5.03e-6
+meas tran trip find v(difference) when v(mark)=0.5 rise=1
+meas tran overdrive_high when v(mark)=0.5 rise=1
+meas tran overdrive_low when v(mark)=0.5 rise=2
 let trip_mv = (trip-0.5e-3)*1000
+
+* Read each decision 0.2 cycles after the rising edge that ends its trial, where the
+* StrongARM is in reset and the set-reset latch alone holds the decision
+let read_high = overdrive_high + 1.2*tclk
+let read_low = overdrive_low + 1.2*tclk
+echo "$&overdrive_high $&read_high high" > decision_times.txt
+echo "$&overdrive_low $&read_low low" >> decision_times.txt
 
 * Write the latch clock and the set-reset output; tools/decision.py takes each delay
 * from the falling clock edge to the output at VDD/2, or 1000 ns for a missing or wrong one.

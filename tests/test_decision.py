@@ -65,14 +65,43 @@ def test_command_line_takes_the_worst_case(tmp_path, capsys):
     time, clock, output = waveforms(10, 14, True)
     path = tmp_path / "decision.txt"
     numpy.savetxt(path, numpy.column_stack((time, clock, time, output)))
-    decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high", "0", "35e-9", "low"])
+    times = tmp_path / "decision_times.txt"
+    times.write_text("0 35e-9 high\n0 35e-9 low\n")
+    decision.main(["decision.py", str(path), str(times), "1.2"])
     assert capsys.readouterr().out.strip().endswith("delay_ns = 1000")
-    decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high"])
+    times.write_text("0 35e-9 low\n0 35e-9 high\n")
+    decision.main(["decision.py", str(path), str(times), "1.2"])
+    assert capsys.readouterr().out.strip().endswith("delay_ns = 1000")
+    times.write_text("0 35e-9 HIGH\n")
+    decision.main(["decision.py", str(path), str(times), "1.2"])
     assert capsys.readouterr().out.strip().endswith("delay_ns = 4")
 
 
 def test_command_line_rejects_a_garbled_file(tmp_path):
     path = tmp_path / "decision.txt"
     path.write_text("0 1.2 0\n")
+    times = tmp_path / "decision_times.txt"
+    times.write_text("0 35e-9 high\n")
     with pytest.raises(ValueError):
-        decision.main(["decision.py", str(path), "1.2", "0", "35e-9", "high"])
+        decision.main(["decision.py", str(path), str(times), "1.2"])
+
+
+def test_times_file_must_be_whole(tmp_path):
+    for text in ("", "0 35e-9\n", "0 35e-9 up\n", "0 x high\n", "0 35e-9 high extra\n"):
+        times = tmp_path / "decision_times.txt"
+        times.write_text(text)
+        with pytest.raises(ValueError):
+            decision.read_cases(times)
+    with pytest.raises(OSError):
+        decision.read_cases(tmp_path / "missing.txt")
+    times.write_text("1e-9 2e-9 low\n\n3e-9 4e-9 high\n")
+    assert decision.read_cases(times) == [(1e-9, 2e-9, False), (3e-9, 4e-9, True)]
+
+
+def test_waveform_file_needs_clock_and_output(tmp_path):
+    path = tmp_path / "decision.txt"
+    path.write_text("0 1.2 0 0 0 1\n1e-9 1.2 1e-9 0 1e-9 1\n")
+    times = tmp_path / "decision_times.txt"
+    times.write_text("0 1e-9 high\n")
+    with pytest.raises(ValueError):
+        decision.main(["decision.py", str(path), str(times), "1.2"])

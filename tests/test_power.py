@@ -51,21 +51,3 @@ def test_bad_input_fails():
         bad = ones.copy()
         bad[3] = numpy.nan
         power.average_power_w(time, [ones], [bad], 0, 1e-6)
-
-
-def test_read_wrdata(tmp_path):
-    good = tmp_path / "good.txt"
-    good.write_text("0 1.2 0 1e-4\n1e-6 1.2 1e-6 1e-4\n")
-    time, vectors = power.read_wrdata(good)
-    assert list(time) == [0, 1e-6]
-    assert power.average_power_w(time, vectors[0::2], vectors[1::2], 0, 1e-6) == pytest.approx(120e-6)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1.2 0 x\n")
-    with pytest.raises(ValueError):
-        power.read_wrdata(garbled)
-    odd = tmp_path / "odd.txt"
-    odd.write_text("0 1.2 0\n")
-    with pytest.raises(ValueError):
-        power.read_wrdata(odd)
-    with pytest.raises(OSError):
-        power.read_wrdata(tmp_path / "missing.txt")

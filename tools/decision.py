@@ -5,6 +5,8 @@ import sys
 
 import numpy
 
+import wrdata
+
 NO_DECISION_NS = 1000.0
 
 
@@ -45,19 +47,32 @@ def delay_ns(time_s, clock_v, output_v, vdd, fire_after_s, read_at_s, want_high)
     return (answers[0] - fired) * 1e9
 
 
+def read_cases(path):
+    """Lines of 'FIRE_AFTER_S READ_AT_S high|low', one a decision, as the decision deck writes them."""
+    cases = []
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip():
+                continue
+            fields = line.split()
+            if len(fields) != 3 or fields[2].lower() not in ("high", "low"):
+                raise ValueError(f"{path}: garbled decision line {line.strip()!r}")
+            cases.append((float(fields[0]), float(fields[1]), fields[2].lower() == "high"))
+    if not cases:
+        raise ValueError(f"{path}: no decisions")
+    return cases
+
+
 def main(argv):
-    cases = argv[3:]
-    if len(cases) < 3 or len(cases) % 3:
-        sys.exit("usage: decision.py WRDATA VDD FIRE_AFTER_S READ_AT_S HIGH|LOW [FIRE_AFTER_S READ_AT_S HIGH|LOW ...]"
-                 "  (wrdata vectors: clock, output; prints the worst delay)")
-    data = numpy.loadtxt(argv[1], ndmin=2)
-    if data.shape[1] != 4:
-        raise ValueError(f"{argv[1]}: {data.shape[1]} columns, expected time/value pairs of clock and output")
+    if len(argv) != 4:
+        sys.exit("usage: decision.py WRDATA TIMES VDD  (wrdata vectors: clock, output; "
+                 "TIMES: 'FIRE_AFTER_S READ_AT_S high|low' a line; prints the worst delay)")
+    time_s, (clock_v, output_v) = wrdata.read(argv[1], vectors=2)
     worst = 0.0
-    for fire, read, sign in zip(cases[0::3], cases[1::3], cases[2::3]):
-        want = {"high": True, "low": False}[sign.lower()]
-        delay = delay_ns(data[:, 0], data[:, 1], data[:, 3], float(argv[2]), float(fire), float(read), want)
-        print(f"decision: fire after {float(fire) * 1e9:.2f} ns, read at {float(read) * 1e9:.2f} ns, {sign}: {delay:.4g} ns")
+    for fire, read, want in read_cases(argv[2]):
+        delay = delay_ns(time_s, clock_v, output_v, float(argv[3]), fire, read, want)
+        print(f"decision: fire after {fire * 1e9:.2f} ns, read at {read * 1e9:.2f} ns, "
+              f"{'high' if want else 'low'}: {delay:.4g} ns")
         worst = max(worst, delay)
     print(f"delay_ns = {worst:.4g}")
 

@@ -5,6 +5,8 @@ import sys
 
 import numpy
 
+import wrdata
+
 
 def average_power_w(time_s, volts, amps, start_s, stop_s):
     """Mean of sum(V*I) over [start, stop], by the trapezoid rule on the simulator's own time points.
@@ -35,21 +37,10 @@ def average_power_w(time_s, volts, amps, start_s, stop_s):
     return float(numpy.sum(numpy.diff(grid) * (values[1:] + values[:-1]) / 2) / (stop_s - start_s))
 
 
-def read_wrdata(path):
-    """ngspice wrdata output: a (time, value) column pair for each vector, in the order written."""
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2 or data.shape[1] % 2:
-        raise ValueError(f"{path}: {data.shape[1]} columns, not time/value pairs")
-    time_s = data[:, 0]
-    if any(not numpy.array_equal(data[:, column], time_s) for column in range(2, data.shape[1], 2)):
-        raise ValueError(f"{path}: the vectors were written on different time points")
-    return time_s, [data[:, column] for column in range(1, data.shape[1], 2)]
-
-
 def main(argv):
     if len(argv) != 4:
         sys.exit("usage: power.py WRDATA START_S STOP_S  (vectors: volts and delivered amps of each supply in turn)")
-    time_s, vectors = read_wrdata(argv[1])
+    time_s, vectors = wrdata.read(argv[1])
     if len(vectors) % 2:
         raise ValueError(f"{argv[1]}: {len(vectors)} vectors, not voltage and current pairs")
     watts = average_power_w(time_s, vectors[0::2], vectors[1::2], float(argv[2]), float(argv[3]))
