@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates test unit-tests logic-tests flow signoff convert clean
+.PHONY: all build cells logic gates test unit-tests logic-tests flow signoff convert crossings clean
 
 all: build
 
@@ -66,3 +66,7 @@ convert: build
 
 clean:
 	rm -rf $(BUILD)
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossings: build
+	signoff sim benches/crossings.toml sampler level_shifter dac_driver offset leakage decision --out build/crossings
