@@ -8,6 +8,8 @@ Comparator trip shift from floating-node leakage
 .include offset_rig.spice
 .param leakage=1
 .param drift=0
+.param single=0
+.param input_common_mode=0.60
 .option method=gear reltol=1e-4
 
 .control

@@ -2,38 +2,44 @@
 `timescale 1ns / 1ps
 
 module offset_search (
-    input  wire [3:0]  sense,
-    output wire [23:0] drive
+    input  wire [4:0]  sense,
+    output wire [21:0] drive
 );
     wire tick     = sense[0];
     wire decision = sense[1];
     wire leakage  = sense[2];
     wire drift    = sense[3];
+    wire single   = sense[4];
 
-    localparam [14:0] MIDDLE    = 15'h4000;
-    localparam [14:0] GAIN_STEP = 15'd256;
-    localparam [4:0]  SETUP     = 5'd4;
+    localparam [14:0] MIDDLE        = 15'h4000;
+    localparam [14:0] GAIN_STEP     = 15'd256;
+    localparam [4:0]  SETUP         = 5'd4;
     localparam [4:0]  RAW_TRIALS    = 5'd12;
     localparam [4:0]  ZEROED_TRIALS = 5'd10;
 
-    reg        phi_top, phi_az, phi_s, latch_enable, trial, positive, negative, common_high, mark;
+    reg        phi_top, phi_az, latch_enable, trial, positive, negative, mark;
     reg [14:0] code, result, search, bottom;
     reg [2:0]  block;
     reg [4:0]  cycle;
     reg [3:0]  bit_index;
     reg        started;
 
-    assign drive = {code, mark, common_high, negative, positive, trial, latch_enable, phi_s, phi_az, phi_top};
+    assign drive = {code, mark, negative, positive, trial, latch_enable, phi_az, phi_top};
 
-    // Blocks of the offset search: raw, auto-zeroed at the low and at the high trial common mode,
-    // then a closing block that only holds the last result. The drift search runs two auto-zeroed
-    // searches, so that the one it reads follows a whole conversion. The leakage probe has two blocks.
+    // Blocks of each sequence, then a closing block that only holds the last result:
+    // offset, a raw search and an auto-zeroed one; single, one auto-zeroed search;
+    // drift, two auto-zeroed searches, so that the second follows a whole conversion;
+    // leakage, two probe conversions.
     function automatic [2:0] blocks();
-        blocks = leakage || drift ? 3'd2 : 3'd3;
+        blocks = single ? 3'd1 : 3'd2;
     endfunction
 
     function automatic zeroed(input [2:0] which);
-        zeroed = leakage || drift || which != 3'd0;
+        zeroed = leakage || drift || single || which != 3'd0;
+    endfunction
+
+    function automatic gain_trials(input [2:0] which);
+        gain_trials = !leakage && !drift && !single && which == 3'd1;
     endfunction
 
     // Search the raw trip point over +-16 mV in twelve trials, and the auto-zeroed one over
@@ -43,24 +49,24 @@ module offset_search (
         search_trials = zeroed(which) ? ZEROED_TRIALS : RAW_TRIALS;
     endfunction
 
-    // Trials after the four set-up cycles: the search, two gain trials after the first
-    // auto-zeroed search, and the fixed trials of the leakage probe
+    // Trials after the four set-up cycles: the search and its gain trials, or the fixed
+    // trials of the leakage probe
     function automatic [4:0] trials(input [2:0] which);
         if (leakage)
             trials = which == 3'd0 ? 5'd14 : 5'd12;
         else
-            trials = which == 3'd1 && !drift ? ZEROED_TRIALS + 5'd2 : search_trials(which);
+            trials = search_trials(which) + (gain_trials(which) ? 5'd2 : 5'd0);
     endfunction
 
     initial begin
-        {phi_top, phi_az, phi_s, latch_enable, trial, positive, negative, common_high, mark} = 9'b0;
+        {phi_top, phi_az, latch_enable, trial, positive, negative, mark} = 7'b0;
         code      = MIDDLE;
         result    = MIDDLE;
+        search    = 15'd0;
+        bottom    = MIDDLE;
         block     = 3'd0;
         cycle     = 5'd0;
         bit_index = 4'd0;
-        search    = 15'd0;
-        bottom    = MIDDLE;
         started   = 1'b0;
         $display("offset_search: start");
     end
@@ -91,15 +97,12 @@ module offset_search (
             cycle = 5'd0;
         end
 
-        // Set the rising-edge phases of cycles 0 to 4 and the trials
+        // Set the rising-edge phases and the trials
         // The bottom plates keep the trial level through cycle 0, as the drivers do.
         mark         <= cycle == 5'd0;
         phi_top      <= block < blocks() && cycle <= 5'd2;
-        common_high  <= !leakage && !drift && block >= 3'd2;
         latch_enable <= block < blocks() && cycle >= SETUP;
         trial        <= (block < blocks() && cycle >= SETUP) || (block > 3'd0 && cycle == 5'd0);
-        if (block < blocks() && cycle == 5'd2)
-            phi_s <= 1'b1;
 
         // Set the trial code
         if (cycle == 5'd0)
@@ -112,20 +115,18 @@ module offset_search (
                 search    = 15'd1 << bit_index;
                 bottom    = MIDDLE - search;
                 code      = MIDDLE;
-            end else if (block == 3'd1 && !drift && cycle - SETUP == ZEROED_TRIALS)
+            end else if (gain_trials(block) && cycle - SETUP == ZEROED_TRIALS)
                 code = result - GAIN_STEP;
-            else if (block == 3'd1 && !drift && cycle - SETUP == ZEROED_TRIALS + 5'd1)
+            else if (gain_trials(block) && cycle - SETUP == ZEROED_TRIALS + 5'd1)
                 code = result + GAIN_STEP;
         end
     end
 
-    // Set the falling-edge phases
+    // Set the auto-zero phase on the falling edges
+    // The bench source drives the bottom plates in every phase, so no tracking phase is needed.
     always @(negedge tick) begin
-        if (started) begin
+        if (started)
             phi_az <= block < blocks() && zeroed(block) && cycle == 5'd0;
-            if (cycle == 5'd3)
-                phi_s <= 1'b0;
-        end
     end
 
     // Set a leakage probe trial: gain pair, reference, ten full-scale trials of one sign, reference

@@ -90,11 +90,37 @@ stage-one gates.
 
 Offset bench
 ------------
-Icarus under d_cosim cannot run a second transient after a reset, so the raw and auto-zeroed searches
-share one transient. Verilog delays and a digital ring oscillator both caused time-reversal errors in
-the Icarus shim, so the search logic steps on a pulse from the bench. The XSPICE bridges lower trtol to 1,
-and `set xtrtol=7` restores the default. A run takes 100 to 135 s at tt, mostly at the sampler's phase
-edges, against a plan of 15 s.
+The first offset bench re-sampled the whole converter array before each of its 28 decisions and took 100
+to 135 s of CPU a sample at tt, so 20 samples at five corners would not fit CI. It now searches after
+one auto-zero, with the trials at the trial pace: the raw search from equal charge on the storage
+capacitors, then one auto-zero and ten trials. Each side of the DAC is one cap_cmim of the array's
+capacitance, and the bottom-plate switches are left out, because the bench source drives the bottom
+plates in every phase. The top-plate clamps stay, which is why they are now a cell of their own
+(``top_clamp``). With the full sampler in place a sample took 30 s (tt, 20 samples on four cores);
+without the bottom-plate switches it takes about 19 s. A try at reltol 1e-3, which halved the run time,
+stopped two of 20 samples at slow_cold with a too-small time step, so the bench keeps 1e-4.
+
+The first version of this bench read the trial common mode 70 to 120 mV low. The floating top plates
+started from an arbitrary operating point near 0.32 V, and the first closing of the clamps pulled VCM
+down by 0.12 V, which its divider restores only with a time constant of 1.4 us. The top plates now start
+at VCM, where the clamps hold them in reset. A search at the other input common mode in the same
+transient also missed its common mode, because the 0.1 V input step moves VCM by about 55 mV for
+microseconds, as it does in the converter. Each end of the range therefore runs in an ngspice run of its
+own, and the bench prints the trial common mode that each search saw: 0.503 to 0.506 V and 0.598 to
+0.601 V over the five corners (offset bench, 20 samples a corner).
+
+Icarus under d_cosim cannot run a second transient after a reset, and it cannot run a second transient
+without one either, so a command runs the searches as separate ngspice runs on the same header and
+seed, which draw the same mismatch. Verilog delays and a digital ring oscillator both caused
+time-reversal errors in the Icarus shim, so the search logic steps on the bench clock. The XSPICE
+bridges lower trtol to 1, and ``set xtrtol=7`` restores the default.
+
+Drift bench
+-----------
+The first drift deck built each decision from a fresh operating point and read about 0.2 mV apart from
+the offset bench at tt. The drift bench now runs the offset bench's auto-zeroed search at -40 C and at
+125 C, each in its own ngspice run with the same seed. Each run searches twice and reads the second
+search, so that it follows a whole conversion. A sample takes about 23 s.
 
 SAR control
 -----------
