@@ -117,13 +117,24 @@ def read_figures(text, names):
     return figures
 
 
-def run(folder, name, text, names):
+def simulate(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     print(f"offset: running {name}", flush=True)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
+    return done, log, log.read_text(errors="replace")
+
+
+def run(folder, name, text, names):
+    done, log, output = simulate(folder, name, text)
+
+    # Repeat a run that stopped with a too-small time step once with the trapezoidal method,
+    # because gear stops now and then at a latch decision (one sample in 60 at fast_hot_low)
+    if "timestep too small" in output.lower():
+        print(f"offset: {name} stopped with a too-small time step under gear, repeating it with trap", flush=True)
+        name, text = f"{name}_trap", text.replace(".option method=gear", ".option method=trap")
+        done, log, output = simulate(folder, name, text)
     try:
         if done.returncode != 0 or FAILURE.search(output):
             raise ValueError(f"ngspice exit {done.returncode}")
