@@ -56,5 +56,8 @@ let trip_shift_mv = shift_positive
 if abs(shift_negative) > abs(shift_positive)
   let trip_shift_mv = shift_negative
 end
-print preamp_gain shift_positive shift_negative trip_shift_mv
+* Find the lowest latch input over both conversions, which must stay above the
+* junctions of the auto-zero switches
+let latch_input_min_v = min(vecmin(v(xcomp.outp)), vecmin(v(xcomp.outn)))
+print preamp_gain shift_positive shift_negative trip_shift_mv latch_input_min_v
 .endc

@@ -120,3 +120,96 @@ the status of that run is in the README's results table and in ``signoff/pending
        model's tracking term waits for the model.
      - project rows tracking_tau and tracking_spread (sampler bench); the model term is pending with the
        model
+
+The first cut of the whole converter was then read as netlists and run again at slow_cold and fast_hot
+with its inner nodes written out, and the revised plan was read once more against the locked limits.
+The findings below (C1 to C6 from the first cut, P1 to P6 from the revised plan) were fixed as the table
+says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The drivers left the bottom plates floating in reset. Leakage took them to about 1.0 V at slow_cold
+       and 0.1 V at fast_hot, and the first tracking step pulled VCM to 0.29 V or pushed it to 0.87 V, so
+       the first conversions ran their trials at a comparator common mode of 0.2 to 0.3 V or near 0.8 V.
+     - serious
+     - The drivers hold the bottom plates except from the rising edge of cycle 1 to the rising edge of
+       cycle 4. In reset they hold the complementary code 10_0000_0000, and phi_top and phi_az are closed,
+       so no analog node floats.
+     - tests/logic/tb_sar_control.sv and tests/logic/tb_reset.sv (driver state at every edge and in
+       reset); project rows trial_cm_low and trial_cm_high (conversion bench, every corner, first
+       conversion after reset and the 0.50 to 0.60 V step included)
+   * - C2
+     - In cycle 0 the floating bottom plates followed the top plates when phi_top closed, to 0.2 V above
+       VDD at slow_cold and -0.08 V at fast_hot.
+     - serious
+     - The drivers keep the last code through cycle 0.
+     - project row plate_excursion (conversion bench, every corner)
+   * - C3
+     - The offset rows named no corners, so their mismatch samples ran at tt alone.
+     - serious
+     - The locked rows name all five corners.
+     - offset_az and offset_raw, 20 samples at each corner
+   * - C4
+     - The offset bench took 100 to 135 CPU s a sample, about 11,000 CPU s for 100 samples.
+     - serious
+     - One auto-zero and the trials at their real pace on a lumped DAC and the top-plate clamps, each end
+       of the trial common-mode range in its own run, about 19 CPU s a sample.
+     - CPU seconds of the CI run, bench by bench, in the README
+   * - C5
+     - The project row preamp_gain named no corners, so the gain of at least 12 was checked at tt alone.
+     - serious
+     - preamp_gain names all five corners.
+     - preamp_gain, 20 samples at each corner
+   * - C6
+     - In saturated trials the latch inputs swing below VSS, into the junctions of the auto-zero switches
+       that hold the stored offset.
+     - minor
+     - Not fixed yet. The leakage bench prints the lowest latch input (latch_input_min_v, -0.18 V at
+       fast_hot and -0.28 V at slow_cold on the schematic), and the charge lost there is inside the
+       trip_shift figure, which still misses its 0.1 mV budget at fast_hot.
+     - project row trip_shift, open in ``signoff/pending``
+   * - P1
+     - The CPU table left out most parameter and fault runs and ended over its own 10,000 s cap.
+     - serious
+     - Every offset search of a sample shares one command of at most about 20 s, the conversion bench runs
+       in about half its former time, and each bench's cost is measured.
+     - CPU seconds of the final CI run, counted from the run folders, in the README
+   * - P2
+     - Once the extracted core replaces the schematic, the offset bench's .ic could name storage-capacitor
+       nets that no longer exist, and the raw offset would read as auto-zeroed.
+     - serious
+     - Both plates of both storage capacitors are nets of the comparator itself (OUTP, OUTN, D2P, D2N) and
+       are labelled on metal in the layout. The offset command measures each .ic node at time zero, and a
+       missing node fails the run.
+     - offset_raw on the extracted core beside offset_az; the ic_charge_mv line of every offset run
+   * - P3
+     - DATA could load a decision at the first cycle 0 after reset.
+     - minor
+     - DATA loads only after a whole conversion.
+     - tests/logic/tb_reset.sv
+   * - P4
+     - A reset asserted while phi_s is closed would turn the drivers on while the switch gates are still
+       falling, and drive about 1 mA from the references into the input source.
+     - minor
+     - Reset opens phi_s at once, and the drivers keep their state until the next rising clock edge.
+     - tests/logic/tb_reset.sv, reset asserted in every half cycle, cycles 2 and 3 included
+   * - P5
+     - The gain that divides the latch offset reaches the latch only through the storage capacitors and
+       the latch's input load.
+     - minor
+     - The gain is measured at the latch inputs.
+     - preamp_gain at every corner
+   * - P6
+     - A full-scale differential step between the opening of phi_top and the opening of phi_s moves the
+       floating top plates beyond the rails.
+     - minor
+     - The input must hold over that half cycle.
+     - the datasheet's timing section
