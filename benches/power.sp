@@ -2,7 +2,7 @@ eggzero power at 1 MS/s
 .include ../cells/eggzero.spice
 .include ../build/logic/sar_control_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* Cap the time step at 0.1 ns: the gate-level netlist stops with a too-small time step
+* Cap the time step at 0.2 ns: the gate-level netlist stops with a too-small time step
 * at longer steps.
 
 * supplies through 1 ohm
@@ -59,7 +59,7 @@ Cdone done 0 10f
 .control
 set num_threads=1
 save vdd vddhv refp refn ibias clk vvdd#branch vvddhv#branch vrefp#branch vrefn#branch vclk#branch
-tran 0.1n 1300n
+tran 0.2n 1300n
 
 * write pin voltages and delivered currents for the post script
 * A source's branch current flows into its positive node, so the delivered current is its negative.

@@ -60,7 +60,10 @@ The power bench, with the SAR control as its gate-level netlist on the kit's tra
 stopped with a too-small time step on the VDD node at a clock edge in every run with the time step capped
 at 1 ns or 0.5 ns, at reltol 1e-3 or 1e-4, with the trap method, with ngspice's sparse solver, with a
 lower gmin, and with 19 pF of decoupling on VDD (power bench, tt). Capping the step at 0.1 ns with reltol
-1e-4 cleared it. The run then takes about 16 minutes of CPU for its 1.3 us.
+1e-4 cleared it. The run then took about 15 minutes of CPU for its 1.3 us, close to CI's limit of 20
+minutes for one run. A cap of 0.2 ns also runs through, in 696 s against 903 s with the 0.1 ns cap on
+the same loaded machine, and reads 100.28 uW against 100.12 uW (power bench, tt), so the bench now
+caps the step at 0.2 ns.
 
 Preamplifier stage one too slow
 -------------------------------
