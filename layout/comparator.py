@@ -504,7 +504,7 @@ ntap(latch_left, latch_vdd_y - 0.18, latch_right, latch_vdd_y + 0.18)
 rect("nwell", latch_left - 0.4, latch_vdd_y - 0.6, latch_right + 0.4, LATCH_P + 0.31)
 ptap(latch_left, latch_vss_y - 0.18, latch_right, latch_vss_y + 0.18)
 for net, name in (("CLK", "CLK"), ("EN", "LATCH_EN"), ("Q", "DEC"), ("QB", "DECB")):
-    label("metal2", name, min(x for x, _ in latch[net]) + 0.1, tracks[net])
+    label("metal3", name, *latch[net][0])
 
 # Level shifter for the auto-zero switches: PMOS row on the VDDHV rail, NMOS row under the VSS rail
 SHIFT_X = 58.5
@@ -541,7 +541,7 @@ rect("tgo", hv_left - 0.62, shift_vddhv_y - 0.8, shift_right + 0.62, SHIFT_P + 0
 rect("tgo", shift_high[3][0] - 0.8, SHIFT_N - 0.8, shift_right + 0.62, shift_vss_y - 0.6)
 ptap(SHIFT_X, shift_vss_y - 0.18, shift_right, shift_vss_y + 0.18)
 label("metal1", "VDDHV", hv_left + 0.5, shift_vddhv_y)
-label("metal2", "PHI_AZ", min(x for x, _ in shift["IN"]) + 0.1, tracks["IN"])
+label("metal3", "PHI_AZ", *shift["IN"][0])
 
 # The lv input inverter's well sits apart from the VDDHV well, tied to VDD
 inverter_p = shift_low[0]
@@ -585,7 +585,7 @@ for middle, net in zip(cap_exits, ("OUTP", "OUTN")):
 # Level shifter output down the right side to the switch gates
 az_x = shift_right + 0.8
 out_track = shift_tracks[0]
-hline("metal2", out_track, max(x for x, _ in shift["OUT"]), az_x)
+hline("metal2", out_track, min(x for x, _ in shift["OUT"]), az_x)
 via(2, az_x, out_track)
 vline("metal3", az_x, out_track, az_y)
 via(3, az_x, az_y)
@@ -644,6 +644,8 @@ hline("metal1", latch_vdd_y, vdd_x, latch_left, 0.26)
 stack(vdd_x, latch_vdd_y, 1, 3)
 via(2, vdd_x, shift_tracks[4])
 hline("metal2", shift_tracks[4], vdd_x, well_x - 0.5)
+hline("metal5", shift_tracks[4], vdd_x + 0.8, min(x for x, _ in shift["VDD"]))
+stack(vdd_x + 0.8, shift_tracks[4], 2, 5)
 label("metal2", "VDD", 30.0, vdd_rail_y)
 
 # VSS: the ties joined along the bottom and up the right side
