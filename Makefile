@@ -4,11 +4,11 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates test unit-tests logic-tests flow signoff convert clean
+.PHONY: all build cells logic gates layout plot test unit-tests logic-tests flow signoff convert clean
 
 all: build
 
-build: cells logic gates
+build: cells logic gates layout
 
 # regenerate typed-out netlists and compare with the committed copies
 cells: $(BUILD)/cells/cdac.spice $(BUILD)/cells/dac_driver.spice $(BUILD)/cells/eggzero.spice
@@ -40,6 +40,20 @@ $(BUILD)/logic/sar_control_gates.v: rtl/sar_control.sv flow/synth.tcl
 
 $(BUILD)/logic/sar_control_gates.spice: $(BUILD)/logic/sar_control_gates.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py --netlist $< --output $@
+
+# comparator core layout and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(BUILD)/gds/comparator.gds
+
+$(BUILD)/gds/comparator.gds: layout/comparator.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -rd output=$@ -r layout/comparator.py
+
+plot: doc/comparator_layout.png
+
+doc/comparator_layout.png: $(BUILD)/gds/comparator.gds layout/plot.py
+	$(KLAYOUT) -rd gds=$< -rd output=$@ -rd width=760 -rd height=520 -r layout/plot.py
 
 unit-tests:
 	$(PYTHON) -m pytest -q tests
