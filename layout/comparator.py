@@ -256,10 +256,22 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
         highs = [x for x, metal in ends if metal == 4]
         if lows and highs:
             pairs = sorted(((low, high) for low in lows for high in highs), key=lambda pair: abs(pair[0] - pair[1]))
-            for low, high in [pair for pair in pairs if abs(pair[0] - pair[1]) < 0.6] + [(x, x) for x in highs + lows]:
+            # Prefer a Metal3 joint between two drops, else a full stack at a free place on the track
+            candidates = [pair for pair in pairs if abs(pair[0] - pair[1]) < 0.6]
+            others = [x for other, each in landed.items() if other != net and tracks[other] == track for x, _ in each]
+            start = max([min(lows + highs) - 3.0] + [x + 1.0 for x in others if x < min(lows + highs)])
+            end = min([max(lows + highs) + 3.0] + [x - 1.0 for x in others if x > max(lows + highs)])
+            inside = (min(lows + highs), max(lows + highs))
+            places = [start + 0.05 * k for k in range(int((end - start) / 0.05) + 1)]
+            candidates += [(x, x) for x in highs + lows]
+            candidates += [(x, x) for x in sorted(places, key=lambda x: max(inside[0] - x, x - inside[1], 0))]
+            for low, high in candidates:
                 span = (min(low, high) - 0.6, max(low, high) + 0.6)
-                crossing = [drop for drop in drops if drop[0] != net and span[0] < drop[2] < span[1]
-                            and drop[3] - 0.6 < track < drop[4] + 0.6 and (drop[1] == 3 or abs(drop[2] - high) < 0.6)]
+                near = [drop for drop in drops if span[0] < drop[2] < span[1] and drop[3] - 0.6 < track < drop[4] + 0.6]
+                if low == high:
+                    crossing = [drop for drop in near if not (drop[0] == net and abs(drop[2] - low) < 1e-6)]
+                else:
+                    crossing = [drop for drop in near if drop[0] != net and (drop[1] != 4 or abs(drop[2] - high) < 0.6)]
                 if not crossing:
                     break
             else:
@@ -271,6 +283,8 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
                     vline("metal3", high, drop[3], drop[4], 0.4)
 
             # Join on Metal3 from the Metal4 drop, or put the missing cuts under a lone drop
+            drops.append((net, 0, low, track, track))
+            drops.append((net, 0, high, track, track))
             if low != high:
                 via(3, high, track, 0.4)
                 hline("metal3", track, low, high)
@@ -477,12 +491,15 @@ for strip_y, riser_x, bus_y, middle in ((d2p_y, 54.0, 2.0, cap_exits[0]), (d2n_y
 
 # Latch: PMOS row on the VDD rail, NMOS row under the VSS rail, tracks between
 LATCH_P = 35.0
-latch_tracks = [LATCH_P + 0.89 + 0.5 * n for n in range(7)]
+latch_tracks = [LATCH_P + 0.89 + 0.5 * n for n in range(9)]
 LATCH_N = latch_tracks[-1] + 0.89
 latch_vdd_y, latch_vss_y = LATCH_P - 4.8, LATCH_N + 4.8
+
+# Give P and R one track, and OA and OB two tracks between VSS shields, so that each side of the
+# StrongARM sees the same neighbours; its offset follows the balance of these nodes closely.
 tracks = {}
-for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "QB"), ("CLKB", "R"), ("FIREB", "OBB"), ("OAB", "OB"),
-                          ("OA", "SETS"), ("SETR",))):
+for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "R", "QB"), ("CLKB",), (), ("OA", "SETS"), ("OB", "OAB"), (),
+                          ("FIREB", "OBB"), ("SETR",))):
     tracks.update({net: latch_tracks[n] for net in nets})
 tail = ("pmos", 8, 0.13, 2, ["VDD", "S", "VDD"], ["FIREB"], "L")
 p_half = [("pmos", 4, 0.5, 1, ["P", "S"], ["OUTP"], "L"), ("pmos", 6, 0.8, 2, ["OA", "P", "OA"], ["OB"], "L"),
@@ -503,6 +520,13 @@ latch_right = max(entry[0] for entry in latch_low + latch_high) + 3.0
 ntap(latch_left, latch_vdd_y - 0.18, latch_right, latch_vdd_y + 0.18)
 rect("nwell", latch_left - 0.4, latch_vdd_y - 0.6, latch_right + 0.4, LATCH_P + 0.31)
 ptap(latch_left, latch_vss_y - 0.18, latch_right, latch_vss_y + 0.18)
+shield_x = latch_left - 0.5
+for n in (3, 6):
+    hline("metal2", latch_tracks[n], shield_x, latch_right)
+    via(2, shield_x, latch_tracks[n])
+vline("metal3", shield_x, latch_tracks[3], latch_vss_y)
+hline("metal1", latch_vss_y, shield_x, latch_left, 0.26)
+stack(shield_x, latch_vss_y, 1, 3)
 for net, name in (("CLK", "CLK"), ("EN", "LATCH_EN"), ("Q", "DEC"), ("QB", "DECB")):
     label("metal3", name, *latch[net][0])
 
