@@ -57,6 +57,7 @@ def stack(x, y, lower, upper):
 
 
 def label(metal, text, x, y):
+    """A net name on the label purpose of a metal, in the top cell."""
     number = LAYERS[metal][0]
     top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
@@ -143,6 +144,7 @@ def ntap(x1, y1, x2, y2, well=0.4):
 
 
 def contacts(x1, y1, x2, y2):
+    """A row of contacts along the longer side of a tie, under a Metal1 strip."""
     horizontal = x2 - x1 > y2 - y1
     length = (x2 - x1) if horizontal else (y2 - y1)
     count = max(1, int((length - 0.14 - 0.16) / 0.38) + 1)
@@ -174,7 +176,7 @@ def resistors(x, y, lengths, pitch=1.0):
         place("rppd", left, y, w="0.5u", l=f"{length}u")
         ends.append(((left + 0.25, y - 0.28), (left + 0.25, y + length + 0.28)))
 
-    # Merge the implant and blocking layers of neighbours, which would otherwise leave narrow gaps
+    # Merge the implant and blocking layers of neighbours, which would otherwise leave narrow gaps.
     # Groups of unequal length meet halfway between their stripes.
     for length in sorted(set(lengths)):
         indices = [n for n, each in enumerate(lengths) if each == length]
@@ -383,6 +385,8 @@ PAIR_Y = 6.5
 pair1_x = (tail1.x0 + tail1.x1) / 2 - 5.67
 pair2_x = (tail2.x0 + tail2.x1) / 2 - 2.91
 pair1 = Mos("nmos", pair1_x, PAIR_Y, 64, 1, 8)
+
+# Raise stage two by 0.17 um, so that its upper gate line lies on the D1P strip of stage one
 pair2 = Mos("nmos", pair2_x, PAIR_Y + 0.17, 14, 1, 4)
 pair_dummies = [Mos("nmos", pair1.x0 - 2.3, PAIR_Y, 8, 1), Mos("nmos", pair1.x1 + 0.62, PAIR_Y, 8, 1),
                 Mos("nmos", pair2.x0 - 2.3, pair2.y0, 3.5, 1), Mos("nmos", pair2.x1 + 0.62, pair2.y0, 3.5, 1)]
@@ -585,6 +589,10 @@ SWITCH_Y = 26.4
 switches = [Mos("nmosHV", cap_exits[0] - 0.15, SWITCH_Y, 0.5, 0.6), Mos("nmosHV", cap_exits[1] - 1.13, SWITCH_Y, 0.5, 0.6)]
 rect("tgo", switches[0].x0 - 1.0, SWITCH_Y - 1.2, switches[0].x1 + 0.6, SWITCH_Y + 1.0)
 rect("tgo", switches[1].x0 - 0.6, SWITCH_Y - 1.2, switches[1].x1 + 1.0, SWITCH_Y + 1.0)
+
+# Tie the substrate beside each switch, well inside the LU.b distance
+ptap(switches[0].x0 - 1.8, SWITCH_Y - 0.5, switches[0].x0 - 1.44, SWITCH_Y + 0.9)
+ptap(switches[1].x1 + 1.44, SWITCH_Y - 0.5, switches[1].x1 + 1.8, SWITCH_Y + 0.9)
 vr_y, az_y, jog_y = SWITCH_Y - 1.1, SWITCH_Y - 0.33, latch_vdd_y - 1.4
 az_stacks = []
 for device, drain, source, outward in ((switches[0], 0, 1, -1), (switches[1], 1, 0, +1)):
