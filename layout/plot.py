@@ -2,6 +2,7 @@
 
 import os
 
+import klayout.db as db
 import klayout.lay as lay
 
 view = lay.LayoutView()
@@ -12,13 +13,14 @@ view.load_layout(gds, True)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 
-# Hide the marker layers, which would cover the devices
+# Hide the marker and pin layers, which would cover the devices
 for layer in view.each_layer():
-    if layer.source_layer in (51, 52, 63, 189) or layer.source_datatype not in (0,):
+    if layer.source_layer in (51, 52, 63, 189) or layer.source_datatype != 0:
         layer.visible = False
+
+# Show the whole cell, or the box x1,y1,x2,y2 in um where one is given
 view.zoom_fit()
-if "box" in globals() and box:
-    import klayout.db as db
+if globals().get("box"):
     view.zoom_box(db.DBox(*[float(value) for value in box.split(",")]))
 view.save_image(output, int(globals().get("width", 1200)), int(globals().get("height", 800)))
 print(f"plot.py: wrote {output}")
