@@ -371,8 +371,8 @@ for end in (left_end, right_end):
 # Drains: the mirror's own gate, and the two tails
 drain_y = BIAS_Y + 1.95
 mirror.strip(range(0, 5, 2), drain_y)
-tail1_ends = tail1.strip(range(0, 11, 2), drain_y)
-tail2_ends = tail2.strip((0, 2), drain_y)
+tail1.strip(range(0, 11, 2), drain_y)
+tail2.strip((0, 2), drain_y)
 ibias_x = mirror.gates[1]
 stack(ibias_x, bias_gate_y, 1, 3)
 via(2, ibias_x, drain_y)
@@ -410,7 +410,7 @@ via(2, t1_x, drain_y)
 vline("metal3", t1_x, drain_y, t1_y)
 
 # Stage two: XM4 (D1P, D2N) on fingers 0 3, XM5 (D1N, D2P) on 1 2
-d1p_gate_y, _, _ = pair2.gates_line((0, 3), +1)
+pair2.gates_line((0, 3), +1)
 d1n_gate_y, _, _ = pair2.gates_line((1, 2), -1)
 t2_y, d2n_y, d2p_y = pair2.y0 + 0.5, pair2.y0 + 1.75, pair2.y0 + 3.0
 pair2.strip((1, 3), t2_y)
