@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates layout plot test unit-tests logic-tests flow signoff convert crossings clean
+.PHONY: all build cells logic gates layout plot test unit-tests logic-tests layout-rules flow signoff convert crossings clean
 
 all: build
 
@@ -58,6 +58,11 @@ doc/comparator_layout.png: $(BUILD)/gds/comparator.gds layout/plot.py
 unit-tests:
 	$(PYTHON) -m pytest -q tests
 
+# Check the drawn core against LU.b and the wide-metal rules here, because signoff refuses
+# figures of a command that reads the layout alone (listed in signoff/pending).
+layout-rules: layout
+	$(PYTHON) tools/layout_rules.py $(BUILD)/gds/comparator.gds --check
+
 logic-tests:
 	bash tests/logic/run.sh | tee $(BUILD)/logic/run.log
 	grep -qx 'rtl_failures = 0' $(BUILD)/logic/run.log
@@ -73,7 +78,7 @@ signoff: build
 	done; \
 	echo "make: open items in signoff/pending"; cat signoff/pending; exit $$status
 
-test: build unit-tests logic-tests signoff
+test: build unit-tests logic-tests layout-rules signoff
 
 convert: build
 	signoff sim signoff/eggzero.toml conversion --corner tt

@@ -91,6 +91,15 @@ lies closer, and where the count is 0 there is no wide line, so the rule cannot 
 recommended rule in the kit. A wide TopMetal2 line inside an inductor region (IND, 27/0) is not counted,
 as in the deck.
 
+Checking
+--------
+
+With ``--check`` the script also exits with status 1 when a figure breaks its rule: an LU.b distance
+beyond 20 um, no N+ Activ in PWell at all (which points to a wrong layer map), or a space below the
+rule's least space. Each broken rule is named on standard error. ``make test`` runs this check on the
+drawn comparator core, because the sign-off configuration of the core cannot take figures from a
+command that reads the layout alone. That is listed in ``signoff/pending``.
+
 Failures
 --------
 
@@ -103,5 +112,5 @@ Tests
 
 ``tests/test_layout_rules.py`` draws each of its layouts with ``klayout.db`` in a temporary folder.
 For every class it holds one case that breaks the limit by 10 nm and one that clears it by 10 nm. The
-other cases cover the boundaries of width and run, several ties and areas in either order, guard rings,
-wells and inputs that must fail. You run them with ``python3 -m pytest -q tests``.
+other cases cover the boundaries of width and run, two wide lines facing each other, several ties and
+areas in either order, guard rings, wells, the check's exit status and inputs that must fail. You run them with ``python3 -m pytest -q tests``.

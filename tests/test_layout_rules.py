@@ -196,6 +196,17 @@ def test_metal1_line_must_be_wider_than_the_limit(tmp_path, capsys, width, lines
     assert printed["metal1_wide_space_um"] == pytest.approx(0.19 if lines else 10.0, abs=1e-6)
 
 
+@pytest.mark.parametrize("name", ["metal1_wide", "metal5_10um", "topmetal2_wide"])
+@pytest.mark.parametrize("offset", [-0.01, 0.01])
+def test_wide_beside_wide(tmp_path, capsys, name, offset):
+    _, layer, width, run, space, _ = CLASS_BY_NAME[name]
+    line = width + 0.2
+    shapes = [(layer, 0.0, 0.0, run + 1.0, line), (layer, 0.0, line + space + offset, run + 1.0, 2 * line + space + offset)]
+    printed = figures(tmp_path, shapes, capsys)
+    assert printed[f"{name}_space_um"] == pytest.approx(space + offset, abs=1e-6)
+    assert printed[f"{name}_lines"] == 2
+
+
 def test_narrow_beside_narrow_does_not_count(tmp_path, capsys):
     shapes = [(METAL2, 0.0, 0.0, 20.0, 0.3), (METAL2, 0.0, 0.51, 20.0, 0.81)]
     printed = figures(tmp_path, shapes, capsys)
@@ -275,3 +286,29 @@ def test_cell_choice(tmp_path):
 
     result = run_script(path, "--cell", "absent")
     assert result.returncode != 0 and "no cell absent" in result.stderr
+
+
+# Rule check
+
+
+@pytest.mark.parametrize("length, code", [(19.99, 0), (20.01, 1)])
+def test_check_latchup(tmp_path, length, code):
+    path = write_gds(tmp_path, tie(-1.0, 0.0, 0.0, 1.0) + nplus(0.5, 0.0, length, 1.0))
+    result = run_script(str(path), "--check")
+    assert result.returncode == code
+    assert ("LU.b distance" in result.stderr) == bool(code)
+
+
+@pytest.mark.parametrize("offset, code", [(0.01, 0), (-0.01, 1)])
+def test_check_wide_space(tmp_path, offset, code):
+    _, layer, width, run, space, _ = CLASS_BY_NAME["metal3_wide"]
+    shapes = [*tie(0.0, -30.0, 1.0, -29.0), *nplus(0.0, -28.0, 1.0, -27.0)]
+    shapes += wide_pair(layer, width, run + 0.5, space + offset, neighbour_width(layer))
+    result = run_script(str(write_gds(tmp_path, shapes)), "--check")
+    assert result.returncode == code
+    assert ("metal3_wide space" in result.stderr) == bool(code)
+
+
+def test_check_needs_nplus(tmp_path):
+    result = run_script(str(write_gds(tmp_path, [*tie(0.0, 0.0, 1.0, 1.0)])), "--check")
+    assert result.returncode == 1 and "no N+ Activ" in result.stderr

@@ -28,6 +28,7 @@ LATCHUP_RESOLUTION_UM = 0.0001
 DISC_POINTS = 1024
 METAL_WINDOW_UM = 10.0
 TOPMETAL2_WINDOW_UM = 20.0
+LATCHUP_LIMIT_UM = 20.0
 
 USAGE = f"""\
 Prints one "name = number" line for each figure, distances in um.
@@ -42,6 +43,9 @@ LAYER_CLASS_space_um is the smallest space beside a wide line of that class
 counts the wide lines. Only a space below the search window is found, which is
 {METAL_WINDOW_UM:g} um on Metal1 to Metal5 and {TOPMETAL2_WINDOW_UM:g} um on TopMetal2. A space equal to
 the window means that no neighbour lies closer, or that there is no wide line.
+
+With --check the script exits 1 when a figure breaks its rule: LU.b beyond
+{LATCHUP_LIMIT_UM:g} um, no N+ Activ at all, or a space below the rule's least space.
 """
 
 
@@ -51,18 +55,19 @@ class WideClass:
     layer: tuple
     width_um: float
     run_um: float
+    space_um: float
     window_um: float
     outside_inductors: bool = False
 
 
 # M1.e, M1.f, Mn.e, Mn.f (Metal2 to Metal5) and TM2.bR of the kit's deck
 WIDE_CLASSES = (
-    WideClass("metal1_wide", METAL1, 0.3, 1.0, METAL_WINDOW_UM),
-    *(WideClass(f"metal{n}_wide", layer, 0.39, 1.0, METAL_WINDOW_UM)
+    WideClass("metal1_wide", METAL1, 0.3, 1.0, 0.22, METAL_WINDOW_UM),
+    *(WideClass(f"metal{n}_wide", layer, 0.39, 1.0, 0.24, METAL_WINDOW_UM)
       for n, layer in ((2, METAL2), (3, METAL3), (4, METAL4), (5, METAL5))),
-    *(WideClass(f"metal{n}_10um", layer, 10.0, 10.0, METAL_WINDOW_UM)
+    *(WideClass(f"metal{n}_10um", layer, 10.0, 10.0, 0.6, METAL_WINDOW_UM)
       for n, layer in ((1, METAL1), (2, METAL2), (3, METAL3), (4, METAL4), (5, METAL5))),
-    WideClass("topmetal2_wide", TOPMETAL2, 5.0, 50.0, TOPMETAL2_WINDOW_UM, outside_inductors=True),
+    WideClass("topmetal2_wide", TOPMETAL2, 5.0, 50.0, 5.0, TOPMETAL2_WINDOW_UM, outside_inductors=True),
 )
 
 
@@ -198,9 +203,11 @@ def wide_space(layout, cell, wide_class):
         return wide_class.window_um, 0
 
     # Take run + 1 nm as the smallest projection, as the deck does, so a run of exactly 1 um does not count
+    # Turn shielding off, because each wide line is also a shape of the metal layer, and its own edge would
+    # shield it from a wide line that faces it.
     pairs = metal.separation_check(wide, to_units(wide_class.window_um, unit),
                                    min_projection=to_units(wide_class.run_um + 0.001, unit),
-                                   metrics=db.Metrics.Euclidian)
+                                   metrics=db.Metrics.Euclidian, shielded=False)
     distances = [pair.distance() for pair in pairs.each()]
     space = min(distances) * unit if distances else wide_class.window_um
     return space, wide.count()
@@ -211,6 +218,7 @@ def main(argv=None):
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--check", action="store_true", help="exit 1 when a figure breaks its rule")
     arguments = parser.parse_args(argv)
 
     try:
@@ -225,19 +233,32 @@ def main(argv=None):
         figures = [("lu_b_distance_um", f"{distance:.4f}"), ("lu_b_nplus_areas", str(nplus_count)),
                    ("lu_b_ties", str(tie_count))]
 
+        broken = []
+        if distance > LATCHUP_LIMIT_UM:
+            broken.append(f"LU.b distance {distance:.4f} um is beyond {LATCHUP_LIMIT_UM:g} um")
+        if nplus_count == 0:
+            broken.append("no N+ Activ in PWell, so LU.b measured nothing")
+
         # Measure wide-metal spaces
         for wide_class in WIDE_CLASSES:
             progress(f"{wide_class.name}: lines wider than {wide_class.width_um:g} um, "
                      f"run above {wide_class.run_um:g} um")
             space, lines = wide_space(layout, cell, wide_class)
             figures += [(f"{wide_class.name}_lines", str(lines)), (f"{wide_class.name}_space_um", f"{space:.4f}")]
+            if space < wide_class.space_um:
+                broken.append(f"{wide_class.name} space {space:.4f} um is below {wide_class.space_um:g} um")
     except RuleError as error:
         print(f"layout_rules: error: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         print(f"{name} = {value}")
-    return 0
+    if not arguments.check:
+        return 0
+    for message in broken:
+        progress(f"broken: {message}")
+    progress(f"{len(broken)} figures break their rules" if broken else "every figure meets its rule")
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":
