@@ -101,6 +101,11 @@ Xdriver up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt refp refn vdd 0 dac_driver
 Xcomp topn topp phi_az clk latch_en ibias dec decb vdd vddhv 0 comparator
 
+* Start the top plates at VCM, where the clamps hold them in reset, because from the
+* operating point's arbitrary level the first clamp pulls VCM down for microseconds
+* and the first decisions of the search would run at the wrong common mode.
+.ic v(topp)=0.55 v(topn)=0.55
+
 .control
 set num_threads=1
 
@@ -110,7 +115,7 @@ set xtrtol=7
 save clk dec difference mark
 
 * Search the trip point, then run two conversions with 0.5 mV of overdrive
-tran 10n 6.01u
+tran 10n 4.6u
 let tclk = 71.4e-9
 meas tran trip find v(difference) when v(mark)=0.5 rise=1
 meas tran overdrive_high when v(mark)=0.5 rise=1

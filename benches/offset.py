@@ -26,7 +26,7 @@ print ic_charge_mv
 
 # Search without auto-zero, then with it, and take the gain from the two trials 1 mV
 # either side of the auto-zeroed trip point, 4 ns before the latch fires
-RAW_AND_ZEROED = """tran 10n 2.7u
+RAW_AND_ZEROED = """tran 10n 2.42u
 let tclk = 71.4e-9
 meas tran trip_raw find v(difference) when v(mark)=0.5 fall=2
 meas tran trip find v(difference) when v(mark)=0.5 fall=3
@@ -48,7 +48,7 @@ print vos_raw_mv vos_mv preamp_gain trial_cm
 """
 
 # Search once with auto-zero, reading the common mode in the last trial
-ZEROED = """tran 10n 1.4u
+ZEROED = """tran 10n 1.12u
 let tclk = 71.4e-9
 meas tran trip find v(difference) when v(mark)=0.5 fall=2
 meas tran zeroed_start when v(mark)=0.5 rise=1
@@ -60,7 +60,7 @@ print vos_mv trial_cm
 """
 
 # Search twice with auto-zero and read the second search, which follows a whole conversion
-TWICE_ZEROED = """tran 10n 2.4u
+TWICE_ZEROED = """tran 10n 2.12u
 meas tran trip find v(difference) when v(mark)=0.5 fall=3
 let vos_mv = trip*1000
 print vos_mv

@@ -10,6 +10,7 @@ module trip_search (
 
     localparam [14:0] MIDDLE    = 15'h4000;
     localparam [14:0] OVERDRIVE = 15'd128;
+    localparam [3:0]  TRIALS    = 4'd10;
 
     localparam [1:0] SEARCH  = 2'd0;
     localparam [1:0] FINAL_A = 2'd1;
@@ -17,7 +18,7 @@ module trip_search (
     localparam [1:0] IDLE    = 2'd3;
 
     reg        clock, phi_top, phi_az, phi_s, latch_enable, trial, positive, negative, mark;
-    reg [14:0] code, result;
+    reg [14:0] code, result, search, bottom;
     reg [1:0]  stage;
     reg [3:0]  bit_index;
     reg [3:0]  half;
@@ -33,10 +34,14 @@ module trip_search (
 
     initial begin
         {clock, phi_top, phi_az, phi_s, latch_enable, trial, positive, negative, mark} = 9'b0;
+        // Search +-4 mV in ten decisions, because the auto-zeroed trip point lies within a
+        // few millivolts; one beyond the range ends the search at the range's end.
+        bit_index = TRIALS;
+        search    = 15'd1 << TRIALS;
+        bottom    = MIDDLE - search;
         code      = MIDDLE;
         result    = MIDDLE;
         stage     = SEARCH;
-        bit_index = 4'd14;
         half      = 4'd0;
         started   = 1'b0;
         $display("trip_search: start");
@@ -64,16 +69,17 @@ module trip_search (
         // Keep or clear the bit just tried, then set the next one
         if (started && half == 4'd0 && stage == SEARCH && trial) begin
             if (decision)
-                code[bit_index] = 1'b0;
+                search[bit_index] = 1'b0;
             if (bit_index == 4'd1) begin
-                code[0] = 1'b1;
-                result  = code;
-                $display("trip_search: result %0d", code);
+                search[0] = 1'b1;
+                result    = bottom + search;
+                $display("trip_search: result %0d", result);
                 stage = FINAL_A;
                 code  = result + OVERDRIVE;
             end else begin
                 bit_index = bit_index - 4'd1;
-                code[bit_index] = 1'b1;
+                search[bit_index] = 1'b1;
+                code = bottom + search;
             end
         end
 

@@ -125,6 +125,16 @@ the offset bench at tt. The drift bench now runs the offset bench's auto-zeroed 
 125 C, each in its own ngspice run with the same seed. Each run searches twice and reads the second
 search, so that it follows a whole conversion. A sample takes about 23 s.
 
+Decision bench search
+---------------------
+The decision bench searched the trip point over +-64 mV in 14 decisions, each with its own auto-zero
+and sampling, which took 190 s of CPU a corner on the schematic and 352 s on the extracted core
+(slow_hot). It now searches +-4 mV in ten decisions. The first run of the narrower search read a trip
+point of 2.0 mV and then a wrong decision at 1.5 mV (extracted core, slow_hot), because its first
+decisions, now close to the trip point, ran while VCM was still recovering from the first closing of the
+clamps onto top plates that started at an arbitrary operating point. The top plates now start at VCM,
+as in the offset bench, and the run reads 0.04 mV and 6.69 ns in 225 s.
+
 SAR control
 -----------
 The Icarus shim of d_cosim holds at most 32 bits a port and hung on the 36-bit output vector, so the
