@@ -17,13 +17,13 @@ module sar_control (
 
   localparam logic [3:0] LAST_CYCLE = 4'd13;
   localparam logic [3:0] FIRST_TRIAL = 4'd4;
+  localparam logic [9:0] MSB_TRIAL = 10'b10_0000_0000;
 
   logic [1:0] reset_sync;
   logic       reset_n;
   logic [3:0] cycle;
   logic [3:0] cycle_next;
   logic [9:0] trial_next;
-  logic       drive_next;
   logic       running;
   logic       track_rise;
   logic       track_fall;
@@ -46,15 +46,11 @@ module sar_control (
   end
 
   // Compute next trial code
-  // The trial code in up[] is the SAR register itself. It is cleared outside the trials.
-  assign drive_next = (cycle_next >= FIRST_TRIAL);
-
+  // The trial code in up[] is the SAR register itself.
   always_comb begin
     trial_next = up;
-    if (!drive_next) begin
-      trial_next = '0;
-    end else if (cycle_next == FIRST_TRIAL) begin
-      trial_next = 10'b10_0000_0000;
+    if (cycle_next == FIRST_TRIAL) begin
+      trial_next = MSB_TRIAL;
     end else begin
       for (int i = 0; i < 10; i++) begin
         if (cycle == LAST_CYCLE - 4'(i)) trial_next[i] = dec;
@@ -63,29 +59,31 @@ module sar_control (
     end
   end
 
-  // Register trial code
-  always_ff @(posedge clk or negedge reset_n) begin
+  // Register drivers
+  // Reset reaches the drivers only at the next rising edge, so they never meet the input through
+  // sampling switches that are still turning off. In reset they hold the complementary MSB trial code.
+  // Cycle 0 keeps the last trial code, so the bottom plates stay driven while PHI_TOP closes.
+  // The driver registers have no asynchronous reset and are unknown until the first rising edge in reset.
+  always_ff @(posedge clk) begin
     if (!reset_n) begin
+      up <= MSB_TRIAL;
+      dn <= ~MSB_TRIAL;
+      drv <= 1'b1;
+    end else if (cycle_next >= FIRST_TRIAL) begin
+      up <= trial_next;
+      dn <= ~trial_next;
+      drv <= 1'b1;
+    end else if (cycle_next != 4'd0) begin
       up <= '0;
       dn <= '0;
-    end else begin
-      up <= trial_next;
-      dn <= drive_next ? ~trial_next : '0;
+      drv <= 1'b0;
     end
   end
 
-  // Register driver and latch enables
-  // DRV and LATCH_EN carry the same value. The keep attribute stops synthesis from merging their registers.
-  (* keep *)
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) drv <= 1'b0;
-    else drv <= drive_next;
-  end
-
-  (* keep *)
+  // Register latch enable
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) latch_en <= 1'b0;
-    else latch_en <= drive_next;
+    else latch_en <= (cycle_next >= FIRST_TRIAL);
   end
 
   // Register result
@@ -105,9 +103,10 @@ module sar_control (
   end
 
   // Register rising-edge phases
+  // Reset closes PHI_TOP and PHI_AZ, so the top plates sit on VCM and the latch inputs on VR.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      phi_top <= 1'b0;
+      phi_top <= 1'b1;
       track_rise <= 1'b0;
     end else begin
       phi_top <= (cycle_next <= 4'd2);
@@ -118,7 +117,7 @@ module sar_control (
   // Register falling-edge phases
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      phi_az <= 1'b0;
+      phi_az <= 1'b1;
       track_fall <= 1'b0;
     end else begin
       phi_az <= (cycle == 4'd0);

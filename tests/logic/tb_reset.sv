@@ -8,6 +8,8 @@ module tb_reset;
   localparam realtime HALF_PERIOD = 35.7;
   localparam int CYCLES = 14;
   localparam int POSITIONS = 2 * CYCLES;
+  localparam logic [9:0] RESET_CODE = 10'b10_0000_0000;
+  localparam logic [20:0] RESET_DRIVERS = {RESET_CODE, ~RESET_CODE, 1'b1};
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -21,7 +23,9 @@ module tb_reset;
   logic        drv;
   logic [9:0]  data;
   logic        done;
-  logic [35:0] outputs;
+  logic [14:0] phases;
+  logic [20:0] drivers;
+  logic [20:0] held_drivers;
 
   real         vin = 0.0;
   real         sampled = 0.0;
@@ -30,13 +34,17 @@ module tb_reset;
   int          cycle = -1;
   int          half = 0;
   int          rises_after_release = 0;
+  int          rises_after_assertion = 0;
   int          conversions_after_release = 0;
   bit          released = 1'b0;
   bit          armed = 1'b0;
+  bit          drivers_known = 1'b0;
+  bit          holding = 1'b0;
 
   sar_control dut (.*);
 
-  assign outputs = {phi_s, phi_top, phi_az, latch_en, up, dn, drv, data, done};
+  assign phases = {phi_s, phi_top, phi_az, latch_en, data, done};
+  assign drivers = {up, dn, drv};
 
   always #HALF_PERIOD clk = ~clk;
 
@@ -48,6 +56,21 @@ module tb_reset;
     return int'(code);
   endfunction
 
+  // Trial code expected in a given cycle
+  function automatic logic [9:0] expected_trial(int code, int trial_cycle);
+    int decided;
+    logic [9:0] trial;
+    decided = 14 - trial_cycle;
+    trial = 10'(code) & ~10'((1 << decided) - 1);
+    trial[decided - 1] = 1'b1;
+    return trial;
+  endfunction
+
+  task automatic fail(string message);
+    reset_failures++;
+    $display("FAIL at %t: %s", $realtime, message);
+  endtask
+
   // Behavioural sample and comparator
   always @(negedge phi_top) sampled = vin;
 
@@ -55,27 +78,78 @@ module tb_reset;
     if (latch_en === 1'b1) dec <= (sampled >= (real'(up) - 512.0) * LSB);
   end
 
+  // Check drivers never both on
+  always @(up or dn) begin
+    if (|(up & dn) === 1'b1) fail($sformatf("UP and DN both high: up=%b dn=%b", up, dn));
+  end
+
+  // Check drivers hold until the first rising edge in reset
+  always @(drivers) begin
+    if (holding && drivers_known)
+      fail($sformatf("drivers changed before the first rising edge in reset: %b, held %b", drivers, held_drivers));
+  end
+
   // Count unknown output bits
+  // Driver bits count from the first rising edge in reset, because their registers have no asynchronous reset.
   task automatic count_unknowns(string where);
     int unknown;
     unknown = 0;
-    foreach (outputs[i]) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
-    if (unknown > 0) $display("FAIL %s at %t: %0d unknown outputs, %b", where, $realtime, unknown, outputs);
+    foreach (phases[i]) if (phases[i] !== 1'b0 && phases[i] !== 1'b1) unknown++;
+    if (drivers_known) foreach (drivers[i]) if (drivers[i] !== 1'b0 && drivers[i] !== 1'b1) unknown++;
+    if (unknown > 0) $display("FAIL %s at %t: %0d unknown outputs, %b %b", where, $realtime, unknown, phases, drivers);
     reset_unknowns += unknown;
   endtask
 
-  // Check reset values
-  task automatic check_idle(string where);
-    if (outputs !== '0) begin
-      reset_failures++;
-      $display("FAIL %s at %t: outputs %b while reset is asserted", where, $realtime, outputs);
+  // Compare outputs with the reset state and the timing table
+  task automatic check_state(string where);
+    logic [14:0] want_phases;
+    logic [20:0] want_drivers;
+    logic [9:0]  want_up;
+    logic        want_phi_az;
+    int          code;
+
+    code = ideal_code(vin);
+    if (cycle < 0) begin
+      // PHI_AZ leaves reset at the falling edge of the parked cycle 13
+      want_phi_az = !(released && rises_after_release == 2 && half == 1);
+      want_phases = {1'b0, 1'b1, want_phi_az, 1'b0, 10'd0, 1'b0};
+      want_drivers = (rises_after_assertion == 0) ? held_drivers : RESET_DRIVERS;
+    end else begin
+      want_phases[14] = (cycle == 2) || (cycle == 3 && half == 0);
+      want_phases[13] = (cycle <= 2);
+      want_phases[12] = (cycle == 0 && half == 1) || (cycle == 1 && half == 0);
+      want_phases[11] = (cycle >= 4);
+      want_phases[10:1] = (conversions_after_release >= 2) ? 10'(code) : '0;
+      want_phases[0] = (cycle == 0 && conversions_after_release >= 2);
+      if (cycle == 0) begin
+        want_up = (conversions_after_release >= 2) ? expected_trial(code, 13) : RESET_CODE;
+        want_drivers = {want_up, ~want_up, 1'b1};
+      end else if (cycle < 4) begin
+        want_drivers = '0;
+      end else begin
+        want_up = expected_trial(code, cycle);
+        want_drivers = {want_up, ~want_up, 1'b1};
+      end
     end
+
+    if (phases !== want_phases)
+      fail($sformatf("%s: phi_s phi_top phi_az latch_en data done = %b %b %b %b %0d %b, want %b %b %b %b %0d %b",
+                     where, phi_s, phi_top, phi_az, latch_en, data, done, want_phases[14], want_phases[13],
+                     want_phases[12], want_phases[11], want_phases[10:1], want_phases[0]));
+    if (drivers_known && drivers !== want_drivers)
+      fail($sformatf("%s: up dn drv = %b %b %b, want %b %b %b", where, up, dn, drv, want_drivers[20:11],
+                     want_drivers[10:1], want_drivers[0]));
   endtask
 
   // Track cycles and check every half cycle
   // The counter starts at the third rising edge after release, two for the synchroniser and one to leave cycle 13.
   always @(posedge clk) begin
     half = 0;
+    holding = 1'b0;
+    if (armed) begin
+      rises_after_assertion++;
+      drivers_known = 1'b1;
+    end
     if (released) begin
       rises_after_release++;
       if (rises_after_release == 3) begin
@@ -84,46 +158,44 @@ module tb_reset;
         cycle = (cycle + 1) % CYCLES;
       end
     end
+    if (cycle == 0) conversions_after_release++;
 
     #1;
-    if (armed) count_unknowns("after reset");
-    if (!rst_n) check_idle("reset held");
-    if (cycle == 0) begin
-      conversions_after_release++;
-      check_result();
+    if (armed) begin
+      count_unknowns("after reset");
+      check_state($sformatf("cycle %0d.0", cycle));
     end
+    if (cycle == 0) report_result();
   end
 
   always @(negedge clk) begin
     half = 1;
     #1;
-    if (armed) count_unknowns("after reset");
-    if (!rst_n) check_idle("reset held");
+    if (armed) begin
+      count_unknowns("after reset");
+      check_state($sformatf("cycle %0d.1", cycle));
+    end
   end
 
-  // Check the first two cycle 0 after release
-  task automatic check_result();
-    if (conversions_after_release == 1 && (done !== 1'b0 || data !== '0)) begin
-      reset_failures++;
-      $display("FAIL first cycle 0 after reset: done=%b data=%0d", done, data);
-    end
-    if (conversions_after_release == 2 && (done !== 1'b1 || data !== 10'(ideal_code(vin)))) begin
-      reset_failures++;
-      $display("FAIL first code after reset: done=%b data=%0d, want %0d", done, data, ideal_code(vin));
-    end
+  // Report the first two cycle 0 after release
+  task automatic report_result();
+    if (conversions_after_release == 1) $display("  first cycle 0 after reset: done=%b data=%0d", done, data);
     if (conversions_after_release == 2)
       $display("  first code after reset = %0d, expected %0d", data, ideal_code(vin));
   endtask
 
-  // Assert reset now and check at once
+  // Assert reset now and check within 1 ns
   task automatic assert_reset(string where);
+    held_drivers = drivers;
+    holding = 1'b1;
     rst_n = 1'b0;
     released = 1'b0;
     armed = 1'b1;
     cycle = -1;
+    rises_after_assertion = 0;
     #1;
     count_unknowns(where);
-    check_idle(where);
+    check_state(where);
   endtask
 
   // Release reset between edges and convert twice

@@ -8,6 +8,7 @@ module tb_sar_control;
   localparam realtime HALF_PERIOD = 35.7;
   localparam int CYCLES = 14;
   localparam int MAX_REPORTS = 30;
+  localparam logic [9:0] RESET_CODE = 10'b10_0000_0000;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -83,42 +84,56 @@ module tb_sar_control;
     if (|(up & dn) === 1'b1) report($sformatf("UP and DN both high: up=%b dn=%b", up, dn));
   end
 
+  // Compare drivers with the expected state
+  task automatic check_drivers(string where, logic [9:0] want_up, logic want_drive);
+    logic [9:0] want_dn;
+    want_dn = want_drive ? ~want_up : '0;
+    if (drv !== want_drive) report($sformatf("%s: drv=%b, want %b", where, drv, want_drive));
+    if (up !== want_up) report($sformatf("%s: up=%b, want %b", where, up, want_up));
+    if (dn !== want_dn) report($sformatf("%s: dn=%b, want %b", where, dn, want_dn));
+  endtask
+
   // Compare outputs with the timing table
+  // Cycle 0 keeps the last trial of the conversion before, or the reset code before the first.
   task automatic check_outputs();
     logic       want_phi_s;
     logic       want_phi_top;
     logic       want_phi_az;
     logic       want_drive;
     logic [9:0] want_up;
-    logic [9:0] want_dn;
     logic [9:0] want_data;
     logic       want_done;
+    string      where;
 
+    where = $sformatf("cycle %0d.%0d", cycle, half);
     want_phi_s = (cycle == 2) || (cycle == 3 && half == 0);
     want_phi_top = (cycle >= 0 && cycle <= 2);
     want_phi_az = (cycle == 0 && half == 1) || (cycle == 1 && half == 0);
-    want_drive = (cycle >= 4);
+    want_drive = (cycle == 0) || (cycle >= 4);
     want_up = '0;
-    if (want_drive) want_up = expected_trial(ideal_code(inputs[conversion]), cycle);
-    want_dn = want_drive ? ~want_up : '0;
+    if (cycle >= 4) want_up = expected_trial(ideal_code(inputs[conversion]), cycle);
+    if (cycle == 0) want_up = (conversion >= 1) ? expected_trial(ideal_code(inputs[conversion-1]), 13) : RESET_CODE;
     want_done = (cycle == 0 && conversion >= 1);
     want_data = (conversion >= 1) ? 10'(ideal_code(inputs[conversion-1])) : '0;
 
-    if (phi_s !== want_phi_s) report($sformatf("cycle %0d.%0d: phi_s=%b", cycle, half, phi_s));
-    if (phi_top !== want_phi_top) report($sformatf("cycle %0d.%0d: phi_top=%b", cycle, half, phi_top));
-    if (phi_az !== want_phi_az) report($sformatf("cycle %0d.%0d: phi_az=%b", cycle, half, phi_az));
-    if (drv !== want_drive) report($sformatf("cycle %0d.%0d: drv=%b", cycle, half, drv));
-    if (latch_en !== want_drive) report($sformatf("cycle %0d.%0d: latch_en=%b", cycle, half, latch_en));
-    if (up !== want_up) report($sformatf("cycle %0d.%0d: up=%b, want %b", cycle, half, up, want_up));
-    if (dn !== want_dn) report($sformatf("cycle %0d.%0d: dn=%b, want %b", cycle, half, dn, want_dn));
-    if (done !== want_done) report($sformatf("cycle %0d.%0d: done=%b", cycle, half, done));
-    if (data !== want_data) report($sformatf("cycle %0d.%0d: data=%0d, want %0d", cycle, half, data, want_data));
+    if (phi_s !== want_phi_s) report($sformatf("%s: phi_s=%b", where, phi_s));
+    if (phi_top !== want_phi_top) report($sformatf("%s: phi_top=%b", where, phi_top));
+    if (phi_az !== want_phi_az) report($sformatf("%s: phi_az=%b", where, phi_az));
+    if (latch_en !== (cycle >= 4)) report($sformatf("%s: latch_en=%b", where, latch_en));
+    check_drivers(where, want_up, want_drive);
+    if (done !== want_done) report($sformatf("%s: done=%b", where, done));
+    if (data !== want_data) report($sformatf("%s: data=%0d, want %0d", where, data, want_data));
   endtask
 
-  // Check outputs idle before the first cycle 0
-  task automatic check_idle();
-    if ({phi_s, phi_top, phi_az, latch_en, up, dn, drv, data, done} !== '0)
-      report("outputs not idle before the first conversion");
+  // Check the reset state before the first cycle 0
+  // PHI_AZ leaves reset at the falling edge of the parked cycle 13, one rising edge after the synchroniser.
+  task automatic check_reset_state();
+    logic want_phi_az;
+    want_phi_az = !(released && rises_after_release == 2 && half == 1);
+    if ({phi_s, phi_top, phi_az, latch_en, data, done} !== {1'b0, 1'b1, want_phi_az, 1'b0, 10'd0, 1'b0})
+      report($sformatf("reset state: phi_s=%b phi_top=%b phi_az=%b latch_en=%b data=%0d done=%b",
+                       phi_s, phi_top, phi_az, latch_en, data, done));
+    check_drivers("reset state", RESET_CODE, 1'b1);
   endtask
 
   // Step the expected cycle at every edge
@@ -138,7 +153,7 @@ module tb_sar_control;
     if (cycle == 0 && conversion < inputs.size()) vin = inputs[conversion];
 
     #1;
-    if (cycle < 0) check_idle();
+    if (cycle < 0) check_reset_state();
     else if (conversion < inputs.size() + 1) check_outputs();
 
     if (cycle == 0 && conversion == 0)
@@ -151,7 +166,7 @@ module tb_sar_control;
   always @(negedge clk) begin
     half = 1;
     #1;
-    if (cycle < 0) check_idle();
+    if (cycle < 0) check_reset_state();
     else if (conversion < inputs.size()) check_outputs();
   end
 
