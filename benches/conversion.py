@@ -12,24 +12,29 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import codes  # noqa: E402
+import common_mode  # noqa: E402
 
 PERIOD_NS = 1000 / 14
 CYCLES = 14
+TRIALS = 10
 COMMON_MODES_V = (0.50, 0.60)
 MAJOR_CODES = (256, 767)
 ZERO_CODES = (511, 512)
 BITS = list(range(9, -1, -1))
 LOGIC_OUTPUTS = ["phi_s", "phi_top", "phi_az", "latch_en"] + [f"up{bit}" for bit in BITS] + [f"dn{bit}" for bit in BITS] + ["drv"]
 RESULT_OUTPUTS = [f"data{bit}" for bit in BITS] + ["done"]
+TABLE = "common_mode.txt"
+REFP_V = 1.05
+REFN_V = 0.05
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def test_inputs():
     """(differential input, common mode, what it tests), one per conversion."""
     inputs = []
-    for common_mode in COMMON_MODES_V:
+    for input_common_mode in COMMON_MODES_V:
         for step in range(8):
-            inputs.append((codes.nearest_centre_v(-0.9 + step * 1.8 / 7), common_mode, "dc"))
+            inputs.append((codes.nearest_centre_v(-0.9 + step * 1.8 / 7), input_common_mode, "dc"))
     inputs += [(codes.code_centre_v(code), 0.55, "major") for code in MAJOR_CODES]
     inputs += [(codes.code_centre_v(code), 0.55, "zero") for code in ZERO_CODES]
     return inputs
@@ -38,13 +43,13 @@ def test_inputs():
 def input_sources(inputs, first_start_ns):
     """PWL sources that change each input in cycle 6 of the conversion before the one that samples it."""
     positive, negative = [], []
-    for index, (differential, common_mode, _) in enumerate(inputs):
+    for index, (differential, input_common_mode, _) in enumerate(inputs):
         change = first_start_ns + (index - 1) * CYCLES * PERIOD_NS + 6 * PERIOD_NS
         times = [0.0, 1.0] if index == 0 else [change, change + 1.0]
         previous = inputs[max(index - 1, 0)]
         for source, sign in ((positive, 1), (negative, -1)):
             before = previous[1] + sign * previous[0] / 2
-            after = common_mode + sign * differential / 2
+            after = input_common_mode + sign * differential / 2
             if index == 0:
                 source += [f"0 {after:.6f}"]
             else:
@@ -52,11 +57,24 @@ def input_sources(inputs, first_start_ns):
     return " ".join(positive), " ".join(negative)
 
 
+def reset_levels():
+    """Plate voltages that reset holds: the MSB trial code, its complement on the negative side."""
+    middle = (REFP_V + REFN_V) / 2
+    levels = {"topp": middle, "topn": middle}
+    for plate in common_mode.PLATES:
+        msb, positive = plate[2:] == "9", plate.startswith("bp")
+        levels[plate] = REFP_V if msb == positive else REFN_V
+    return levels
+
+
 def deck(inputs, reset_ns, first_start_ns, stop_ns):
     vinp, vinn = input_sources(inputs, first_start_ns)
     nodes = " ".join(LOGIC_OUTPUTS)
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
     results = " ".join(f"d_{name}" for name in RESULT_OUTPUTS)
+    plates = " ".join(common_mode.PLATES)
+    plate_nodes = " ".join(f"v(xadc.{plate})" for plate in common_mode.PLATES)
+    start = " ".join(f"v(xadc.{node})={volts:.2f}" for node, volts in reset_levels().items())
     return f"""eggzero conversion
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -73,10 +91,10 @@ Vvddhv vddhv_source 0 {{vddhv}}
 Rvddhv vddhv_source vddhv 1
 
 * references through 10 ohm and 1 nH
-Vrefp refp_source 0 1.05
+Vrefp refp_source 0 {REFP_V}
 Rrefp refp_source refp_wire 10
 Lrefp refp_wire refp 1n
-Vrefn refn_source 0 0.05
+Vrefn refn_source 0 {REFN_V}
 Rrefn refn_source refn_wire 10
 Lrefn refn_wire refn 1n
 
@@ -99,19 +117,38 @@ Rinn vinn_source vinn 50
 
 Xadc vinp vinn refp refn ibias clk {nodes} dec vdd vddhv 0 eggzero
 
+* Start the plates where reset holds them. The operating point sees every logic output low, so
+* the drivers are off and the plates sit at leakage levels, 0.26 V at tt. Driving them from
+* there kicks VCM by up to 0.2 V, and VCM needs several microseconds to recover.
+.ic {start}
+
 * SAR control in Icarus
 Abridge_in [clk rst_n dec] [d_clk d_rst_n d_dec] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 * DATA and DONE stay digital; the codes are read from the wrapper's 'code = N' lines.
+* Give the logic a clock-to-output delay of 0.3 ns, near the kit's flip-flops. The default of
+* 1 ns took 16% more run time.
 Acontrol [d_dec d_rst_n d_clk] [{digital} {results}] control
-.model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"]
+.model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"] delay=300p
 Abridge_out [{digital}] [{nodes}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
 
-.save v(dec)
+.save v(clk) v(latch_en) v(xadc.topp) v(xadc.topn) {plate_nodes}
 .control
 set num_threads=1
 tran 5n {stop_ns:.1f}n
+
+* write the latch clock, enable and top plates, and each bottom plate's extremes
+let topp = v(xadc.topp)
+let topn = v(xadc.topn)
+set wr_singlescale
+set wr_vecnames
+wrdata {TABLE} clk latch_en topp topn
+foreach plate {plates}
+  let high = vecmax(v(xadc.$plate))
+  let low = vecmin(v(xadc.$plate))
+  echo "plate $plate $&high $&low"
+end
 quit
 .endc
 .end
@@ -146,13 +183,27 @@ def main():
     if len(found) < len(inputs):
         sys.exit(f"conversion: {len(found)} codes for {len(inputs)} inputs; see {folder}/ngspice.log")
     found = found[:len(inputs)]
-    for (differential, common_mode, kind), code in zip(inputs, found):
-        print(f"conversion: vin {differential * 1000:+9.3f} mV  cm {common_mode:.2f} V  {kind:5s}  "
+    for (differential, input_common_mode, kind), code in zip(inputs, found):
+        print(f"conversion: vin {differential * 1000:+9.3f} mV  cm {input_common_mode:.2f} V  {kind:5s}  "
               f"ideal {codes.ideal_code(differential):4d}  code {code:4d}")
     every = [differential for differential, _, _ in inputs]
     zero = [(differential, code) for (differential, _, kind), code in zip(inputs, found) if kind == "zero"]
     print(f"code_error_lsb = {codes.worst_error(every, found)}")
     print(f"zero_error_lsb = {codes.worst_error([vin for vin, _ in zero], [code for _, code in zero])}")
+
+    # Sample the comparator common mode at every trial
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        table = common_mode.read_table(folder / TABLE, common_mode.TABLE_COLUMNS)
+        samples = common_mode.firing_common_modes(table, vdd)
+        excursion = common_mode.plate_excursion(common_mode.read_plates(text), vdd)
+    except (OSError, ValueError) as error:
+        sys.exit(f"conversion: {error}")
+    if len(samples) != TRIALS * len(inputs):
+        sys.exit(f"conversion: {len(samples)} latch firings for {TRIALS * len(inputs)} trials; see {folder}/{TABLE}")
+    print(f"cm_low_v = {min(samples):.4f}")
+    print(f"cm_high_v = {max(samples):.4f}")
+    print(f"plate_excursion_v = {excursion:.4f}")
 
 
 if __name__ == "__main__":
