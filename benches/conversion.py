@@ -126,10 +126,10 @@ Xadc vinp vinn refp refn ibias clk {nodes} dec vdd vddhv 0 eggzero
 Abridge_in [clk rst_n dec] [d_clk d_rst_n d_dec] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 * DATA and DONE stay digital; the codes are read from the wrapper's 'code = N' lines.
-* Give the logic a clock-to-output delay of 0.3 ns, near the kit's flip-flops. The default of
-* 1 ns took 16% more run time.
+* Keep the logic's output delay at 1 ns. At 0.3 ns a run at fast_cold stopped with a too-small
+* time step at a falling clock edge.
 Acontrol [d_dec d_rst_n d_clk] [{digital} {results}] control
-.model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"] delay=300p
+.model control d_cosim simulation="ivlng" sim_args=["./sar_cosim.vvp"] delay=1n
 Abridge_out [{digital}] [{nodes}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p
 
