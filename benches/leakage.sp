@@ -7,7 +7,6 @@ Comparator trip shift from floating-node leakage
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include offset_rig.spice
 .param leakage=1
-.param drift=0
 .param single=0
 .param input_common_mode=0.60
 * Use KLU, which runs about a quarter faster here than the default solver with the same figures.

@@ -47,7 +47,8 @@ let vos_mv = trip*1000
 print vos_raw_mv vos_mv preamp_gain trial_cm
 """
 
-# Search once with auto-zero, reading the common mode in the last trial
+# Search once with auto-zero, reading the common mode in the last trial, as a conversion runs
+# its trials after one auto-zero
 ZEROED = """tran 10n 1.12u
 let tclk = 71.4e-9
 meas tran trip find v(difference) when v(mark)=0.5 fall=2
@@ -59,17 +60,9 @@ let vos_mv = trip*1000
 print vos_mv trial_cm
 """
 
-# Search twice with auto-zero and read the second search, which follows a whole conversion
-TWICE_ZEROED = """tran 10n 2.12u
-meas tran trip find v(difference) when v(mark)=0.5 fall=3
-let vos_mv = trip*1000
-print vos_mv
-"""
-
 SEQUENCES = {
-    "offset": ({"single": 0, "drift": 0}, RAW_AND_ZEROED),
-    "single": ({"single": 1, "drift": 0}, ZEROED),
-    "drift": ({"single": 0, "drift": 1}, TWICE_ZEROED),
+    "offset": ({"single": 0}, RAW_AND_ZEROED),
+    "single": ({"single": 1}, ZEROED),
 }
 
 
@@ -154,7 +147,7 @@ def main(argv):
 
     # Run both temperatures on the same header, so the same seed draws the same mismatch
     if arguments.drift:
-        cold, hot = (run(folder, f"drift_{temperature}C", deck(f"{temperature} C", "drift", 0.60, temperature),
+        cold, hot = (run(folder, f"drift_{temperature}C", deck(f"{temperature} C", "single", 0.60, temperature),
                          ["vos_mv"])["vos_mv"] for temperature in (-40, 125))
         print(f"vos_cold_mv = {cold:.6g}")
         print(f"vos_hot_mv = {hot:.6g}")

@@ -26,13 +26,12 @@ Rclk clk_source clk 50
 
 * search logic in the sequence that the deck asks for
 Vsingle single_mode 0 {single*vdd}
-Vdrift drift_mode 0 {drift*vdd}
 Vleakage leakage_mode 0 {leakage*vdd}
 .model sense_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-Asense [single_mode drift_mode leakage_mode dec_buffered clk] [single_d drift_d leakage_d dec_d tick_d] sense_bridge
+Asense [single_mode leakage_mode dec_buffered clk] [single_d leakage_d dec_d tick_d] sense_bridge
 Xdec dec_buffered dec vdd 0 sg13g2_buf_1
 .model search_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/benches/offset_search.vvp"] delay=10p
-Asearch [single_d drift_d leakage_d dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
+Asearch [single_d leakage_d dec_d tick_d] [c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + mark_d negative_d positive_d trial_d latch_en_d phi_az_d phi_top_d] search_logic
 
 * phases through kit buffers

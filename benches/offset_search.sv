@@ -2,14 +2,13 @@
 `timescale 1ns / 1ps
 
 module offset_search (
-    input  wire [4:0]  sense,
+    input  wire [3:0]  sense,
     output wire [21:0] drive
 );
     wire tick     = sense[0];
     wire decision = sense[1];
     wire leakage  = sense[2];
-    wire drift    = sense[3];
-    wire single   = sense[4];
+    wire single   = sense[3];
 
     localparam [14:0] MIDDLE        = 15'h4000;
     localparam [14:0] GAIN_STEP     = 15'd256;
@@ -27,19 +26,18 @@ module offset_search (
     assign drive = {code, mark, negative, positive, trial, latch_enable, phi_az, phi_top};
 
     // Blocks of each sequence, then a closing block that only holds the last result:
-    // offset, a raw search and an auto-zeroed one; single, one auto-zeroed search;
-    // drift, two auto-zeroed searches, so that the second follows a whole conversion;
-    // leakage, two probe conversions.
+    // a raw search and an auto-zeroed one, or a single auto-zeroed search, or two probe
+    // conversions for the leakage bench.
     function automatic [2:0] blocks();
         blocks = single ? 3'd1 : 3'd2;
     endfunction
 
     function automatic zeroed(input [2:0] which);
-        zeroed = leakage || drift || single || which != 3'd0;
+        zeroed = leakage || single || which != 3'd0;
     endfunction
 
     function automatic gain_trials(input [2:0] which);
-        gain_trials = !leakage && !drift && !single && which == 3'd1;
+        gain_trials = !leakage && !single && which == 3'd1;
     endfunction
 
     // Search the raw trip point over +-16 mV in twelve trials, and the auto-zeroed one over

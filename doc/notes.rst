@@ -122,8 +122,11 @@ Drift bench
 -----------
 The first drift deck built each decision from a fresh operating point and read about 0.2 mV apart from
 the offset bench at tt. The drift bench now runs the offset bench's auto-zeroed search at -40 C and at
-125 C, each in its own ngspice run with the same seed. Each run searches twice and reads the second
-search, so that it follows a whole conversion. A sample takes about 23 s.
+125 C, each in its own ngspice run with the same seed, one auto-zero followed by ten trials at the trial
+pace, as the offset bench does at the high common mode. A first version searched twice in each run and
+read the second search, which cost 41 CPU s a sample on the extracted core against the 45 s that CI can
+spend; one search a run takes about half as long and moved the drift of two samples at fast_hot by less
+than 0.06 mV.
 
 Decision bench search
 ---------------------
@@ -140,4 +143,53 @@ SAR control
 The Icarus shim of d_cosim holds at most 32 bits a port and hung on the 36-bit output vector, so the
 wrapper has two output ports. PHI_S rises on a rising edge and falls on a falling edge, so it is the AND
 of a rising-edge and a falling-edge register, the one output that is not a register itself; only one of
-its inputs moves at each edge. Synthesis merged DRV and LATCH_EN into one flop until both were kept.
+its inputs moves at each edge. Synthesis merged DRV and LATCH_EN into one flop while they carried the
+same value. Since the drivers hold the plates through cycle 0 and in reset, DRV differs from LATCH_EN
+and the two stay separate flops without a keep attribute.
+
+Common mode of the first conversion after power-up
+--------------------------------------------------
+The conversion bench starts from an operating point in which every output of the co-simulated logic is
+low, so the DAC drivers are off and the bottom plates sit at leakage levels (0.26 V at tt). The first
+clock edge in reset drives them to the reset code, and their charge goes into VCM through the closed
+top-plate clamps. The first conversion after the 100 ns reset then ran its trials at a comparator common
+mode of 0.35 V at slow_cold and 0.76 V at fast_hot, and at slow_cold VCM took about 4 us to come back
+within 0.05 V of its settled value (conversion bench). The bench now starts the plates at the levels
+that reset holds them at (.ic), which is the state after a reset longer than that recovery. In silicon
+the same kick happens once at power-up, so the first reset after power-up must last about 4 us.
+
+Bottom plates above VDD at the start of tracking
+------------------------------------------------
+When PHI_S closes, the bottom plates still float at the last trial code. A sampling switch conducts once
+its gate clears the lower of its two terminals by a threshold, so the plates at REFN start charging
+towards a high input at once, while the plates at REFP, close to the input, stay off until the gate has
+risen further. The charging plates lift the top plate, which its clamp holds back only with its own time
+constant, and the floating plates follow it. At an input of 1.05 V on one side (0.60 V common mode, 0.9
+of full scale) the bit 5 plate reached 1.43 V at tt and slow_cold and 1.47 V at slow_hot, 0.23, 0.35 and
+0.39 V above VDD (conversion bench). The logic cannot avoid it, because the drivers must be off while
+PHI_S closes. It is not mended yet. A stiffer top-plate clamp at the start of tracking, or a slower rise
+of the sampling-switch gates (tracking has 107 ns for a 3 ns time constant), would keep the top plate
+still while the low plates charge.
+
+Bottom plates below VSS in the trials
+-------------------------------------
+At a trial edge that clears one bit and sets the next, the cleared plate falls through its NMOS sooner
+and faster than the set plate rises through its PMOS, more so at high VDD, because the NMOS gate swings
+to VDD while the PMOS source sits on REFP. The top plate dips by about 0.37 V before it settles 0.25 V
+lower, and the plates that their smaller drivers hold on REFN follow it down to -0.12 V at tt and -0.16
+to -0.17 V at the fast corners (conversion bench). Halving the NMOS widths of bits 9 to 5 removed the
+dip at fast_hot (no plate lower than -0.04 V in the first conversion), but at slow_cold the set plate
+then rose first and pushed the falling bit 8 plate to 0.33 V above VDD, so that change was not kept.
+The two halves of each driver must move at the same speed at every corner, for example with the NMOS
+gates driven from REFP instead of VDD. It is not mended yet.
+
+Conversion bench run time
+-------------------------
+Raising trtol to 7 (``set xtrtol=7``) or the charge tolerance to 0.1 pC halved the time points of the
+conversion bench and moved the top-plate difference at the latch firings by 15 uV, but full runs
+stopped with a too-small time step ("cause unrecorded") in about half of the cases, at different
+corners. Every stop came while the latch resolved, at a falling clock edge or as the decision reached
+the bridge, both of them inputs of the co-simulated logic. A short RC on the decision, a clock from a
+digital source and the co-simulation delay of the offset rig each cleared one case and failed in
+another. With trtol at 1 and the logic's output delay at 0.3 ns, one run at fast_cold stopped the same
+way. The bench keeps trtol at 1 and d_cosim's delay at 1 ns.
