@@ -20,7 +20,8 @@ figure() {
 # Compile and run each bench
 for bench in tb_sar_control tb_reset; do
   echo "compiling $bench"
-  iverilog -g2012 -o "$build/$bench.vvp" "$root/rtl/sar_control.sv" "$root/tests/logic/$bench.sv"
+  iverilog -g2012 -o "$build/$bench.vvp" "$root/rtl/sar_control.sv" "$root/tests/logic/sar_reference.sv" \
+    "$root/tests/logic/$bench.sv"
   echo "running $bench, log in $build/$bench.log"
   vvp -n "$build/$bench.vvp" > "$build/$bench.log"
 done

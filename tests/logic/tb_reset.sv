@@ -2,9 +2,10 @@
 
 `timescale 1ns / 1ps
 
+import sar_reference::*;
+
 module tb_reset;
 
-  localparam real LSB = 1.0 / 512.0;
   localparam realtime HALF_PERIOD = 35.7;
   localparam int CYCLES = 14;
   localparam int POSITIONS = 2 * CYCLES;
@@ -47,24 +48,6 @@ module tb_reset;
   assign drivers = {up, dn, drv};
 
   always #HALF_PERIOD clk = ~clk;
-
-  function automatic int ideal_code(real volts);
-    real code;
-    code = $floor(volts / LSB + 512.0);
-    if (code < 0.0) return 0;
-    if (code > 1023.0) return 1023;
-    return int'(code);
-  endfunction
-
-  // Trial code expected in a given cycle
-  function automatic logic [9:0] expected_trial(int code, int trial_cycle);
-    int decided;
-    logic [9:0] trial;
-    decided = 14 - trial_cycle;
-    trial = 10'(code) & ~10'((1 << decided) - 1);
-    trial[decided - 1] = 1'b1;
-    return trial;
-  endfunction
 
   task automatic fail(string message);
     reset_failures++;
