@@ -7,9 +7,11 @@ StrongARM latch. The preamplifier is auto-zeroed in every conversion, so the inp
 below one LSB from -40 C to 125 C without trim.
 
 Every figure below names the run that made it and says whether it comes from the schematic, an extracted
-layout or the model. No layout has been drawn yet, so every transistor figure is from the schematic with
-estimated wire loads. Figures that the specification asks for but that are not measured yet are listed as
-open, never left out.
+layout or the model. The comparator core (preamplifier, storage capacitors, auto-zero switches and
+latch) is drawn, and every bench that holds a comparator simulates its extracted netlist with wiring
+capacitance. The sampler, the top-plate clamps, the DAC and its drivers are schematics with estimated
+wire loads. Figures that the specification asks for but that are not measured yet are listed as open,
+never left out.
 
 Operating conditions
 --------------------
@@ -122,10 +124,10 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - Rising edge
      - Falling edge
    * - 0
-     - DATA loads, DONE rises, drivers high-impedance, top plates clamped
+     - DATA loads, DONE rises, top plates clamped, drivers keep the last code
      - auto-zero starts
    * - 1
-     -
+     - drivers high-impedance
      - auto-zero ends
    * - 2
      - tracking starts
@@ -141,6 +143,27 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - latch fires for bits 8 to 0
 
 The first DONE after reset is suppressed, because no conversion has finished.
+
+The input must hold from the opening of the top-plate clamps (rising edge of cycle 3) to the opening of
+the sampling switches (falling edge of cycle 3). In that half cycle the floating top plates follow the
+bottom plates, and a differential change of more than about 1.2 V takes them beyond the rails. If you
+multiplex the input, switch channels outside this half cycle.
+
+Reset
+-----
+
+RST_N is asserted asynchronously. It opens the sampling switches and disables the latch at once, clears
+DATA and DONE, and closes the top-plate clamps and the auto-zero switches, so the top plates sit on VCM
+and the latch inputs on their reset level. The DAC drivers keep their state until the next rising clock
+edge and from then on hold the code 10_0000_0000 on the positive side and its complement on the
+negative side, so the bottom plates sit at a common mode of (REFP + REFN)/2. The drivers therefore never
+meet the input through switches that are still turning off. The clock must run during reset. Release is
+synchronised in two stages, and the first conversion starts at the third rising edge after release.
+
+At power-up the bottom plates start from leakage levels, and driving them to the reset code moves VCM,
+which takes about 4 us to recover at slow_cold (conversion bench, design notes). Hold the first reset
+after power-up for at least 4 us. A later reset must last at least two clock cycles, so that the
+drivers reach the reset code.
 
 Performance
 -----------
