@@ -81,8 +81,10 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns):
 .include {os.path.expandvars(STDCELLS)}
 .include {ROOT}/cells/eggzero.spice
 * Take reltol 1e-3: the inputs sit at code centres, half an LSB from any decision, and
-* 1e-4 costs 2.5 times the run time.
-.option method=gear reltol=1e-3
+* 1e-4 costs 2.5 times the run time. Trapezoidal integration takes a fifth less time than gear
+* here with the same codes and common modes at all five corners; a looser chgtol stopped
+* runs with a too-small time step.
+.option method=trap reltol=1e-3
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {{vdd}}

@@ -193,3 +193,15 @@ the bridge, both of them inputs of the co-simulated logic. A short RC on the dec
 digital source and the co-simulation delay of the offset rig each cleared one case and failed in
 another. With trtol at 1 and the logic's output delay at 0.3 ns, one run at fast_cold stopped the same
 way. The bench keeps trtol at 1 and d_cosim's delay at 1 ns.
+
+A profile of the first 3.5 us at tt (``rusage all``, extracted core) showed 143 s of analysis, 111 s of
+it in loading the matrix, that is in evaluating the transistor models, and 18 s in factoring it. The
+time goes into about 400 PSP transistors over 48,000 Newton iterations, so options that only thin the
+time points do little. Reltol 2e-3 and 3e-3 removed a fifth and a third of the time points but took
+120 s and 108 s against 124 s, because each point needed more iterations. KLU took 112 s. Collapsing
+each bit's unit capacitors into one instance took 12 % off, but it would give a bit the mismatch of a
+single unit, so the DAC stays one instance a unit. Charge tolerance 0.1 pC with gear or trapezoidal
+integration stopped full runs with a too-small time step at three corners. Trapezoidal integration
+alone took 99 s and gave the same codes. Full runs with it at all five corners, run by hand on the
+cells of the sign-off run of commit f8135a4, gave every code exact, cm_low 0.5062 V and cm_high
+0.5937 V as with gear, and took 773 to 1010 CPU seconds a corner, 4,230 s in all. The bench now uses it.
