@@ -67,6 +67,7 @@ logic-tests:
 	bash tests/logic/run.sh | tee $(BUILD)/logic/run.log
 	grep -qx 'rtl_failures = 0' $(BUILD)/logic/run.log
 	grep -qx 'reset_unknowns = 0' $(BUILD)/logic/run.log
+	grep -qx 'failures = 0' $(BUILD)/logic/run.log
 
 flow: build
 	bash flow/run.sh

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "sar_control.sv", ROOT / "model" / "eggzero_model.sv", ROOT / "model" / "eggzero_bench.sv"]
 TOP = "eggzero_bench"
 SIMULATORS = ("icarus", "verilator")
-FAILURE_MARKS = ("FATAL", "%Fatal", "%Error", "ERROR", "error:")
+FAILURE_MARKS = ("FATAL", "%Fatal", "%Error", "ERROR", "error:", "internal error")
 
 
 class ModelError(RuntimeError):

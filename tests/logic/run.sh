@@ -26,12 +26,21 @@ for bench in tb_sar_control tb_reset; do
   vvp -n "$build/$bench.vvp" > "$build/$bench.log"
 done
 
+# Compile and run the bench around the converter model
+echo "compiling tb_converter"
+iverilog -g2012 -o "$build/tb_converter.vvp" "$root/rtl/sar_control.sv" "$root/model/eggzero_model.sv" \
+  "$root/tests/logic/sar_reference.sv" "$root/tests/logic/tb_converter.sv"
+echo "running tb_converter, log in $build/tb_converter.log"
+vvp -n "$build/tb_converter.vvp" "+params=$root/tests/cases/model/ideal.params" > "$build/tb_converter.log"
+
 # Print figures
 # Wrong known values after reset count as logic failures, so reset_unknowns counts only X and Z.
-# The bench runs around a behavioural comparator, so its count is rtl_failures, not the
-# failures of the bench around the converter model.
-failures=$(figure failures "$build/tb_sar_control.log")
+# tb_sar_control runs around a behavioural comparator, so its count is rtl_failures, and
+# failures is the count of the bench around the converter model.
+rtl_failures=$(figure failures "$build/tb_sar_control.log")
 reset_failures=$(figure reset_failures "$build/tb_reset.log")
 reset_unknowns=$(figure reset_unknowns "$build/tb_reset.log")
-echo "rtl_failures = $((failures + reset_failures))"
+failures=$(figure failures "$build/tb_converter.log")
+echo "rtl_failures = $((rtl_failures + reset_failures))"
 echo "reset_unknowns = $reset_unknowns"
+echo "failures = $failures"
