@@ -108,6 +108,9 @@ def convert(run, params, inputs, output, work):
 def run_model(params, inputs, output, work, simulator="icarus"):
     """Compiles the model in work, converts every input of the inputs file, writes one code a line to output and returns the codes."""
     work = Path(work).resolve()
+    if not Path(params).is_file():
+        raise ModelError(f"no parameter file {params}")
+    read_inputs(inputs)
     work.mkdir(parents=True, exist_ok=True)
     print(f"model: compiling for {simulator} in {work}", flush=True)
     run = compile_model(work, simulator)
