@@ -46,10 +46,10 @@ voltage vi. While DRV is high, a positive-side plate sits on REFP when its UP bi
 otherwise, a negative-side plate sits on REFP when its DN bit is set, and the terminating units sit on
 REFN (positive) and REFP (negative). The drivers settle at once.
 
-The latch fires at each falling clock edge while LATCH_EN is high. DEC is 1 when
-vtop_n - vtop_p - offset + noise ≥ 0, because the comparator's positive input is the negative top
-plate, which rises with the input in bottom-plate sampling. The offset is the comparator's
-trip point, the input difference at which DEC flips, and the noise is a Gaussian draw of ``noise_mv`` rms at every decision.
+The latch fires at each falling clock edge while LATCH_EN is high. DEC is 1 when vtop_n - vtop_p -
+offset + noise ≥ 0, because the comparator's positive input is the negative top plate, which rises with
+the input in bottom-plate sampling. The offset is the comparator's trip point, the input difference at
+which DEC flips, and the noise is a Gaussian draw of ``noise_mv`` rms at every decision.
 
 The random numbers come from SplitMix64 and the Box-Muller transform, seeded from the parameter file, so
 Icarus and Verilator give the same codes for the same file.
