@@ -1,5 +1,4 @@
 * Offset testbench circuit
-.param vddhv=3.3
 .param tclk=71.4n
 .param code_step={64m/16384}
 .param full_scale_trial=0.9

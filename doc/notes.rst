@@ -118,6 +118,14 @@ seed, which draw the same mismatch. Verilog delays and a digital ring oscillator
 time-reversal errors in the Icarus shim, so the search logic steps on the bench clock. The XSPICE
 bridges lower trtol to 1, and ``set xtrtol=7`` restores the default.
 
+Offset bench supply
+-------------------
+The offset rig set ``.param vddhv=3.3`` after the corner's header, and ngspice keeps the last
+definition, so the offset and drift benches ran the AZ switches' level shifter and the top-plate clamps
+at VDDHV 3.3 V at every corner instead of 3.0 or 3.6 V. The sign-off run of commit 260dd13 still has
+this. The rig now takes VDDHV from the header alone. The decision and leakage decks were not affected,
+because signoff repeats the corner's parameters at the end of a deck.
+
 Drift bench
 -----------
 The first drift deck built each decision from a fresh operating point and read about 0.2 mV apart from
