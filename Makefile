@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates layout plot test unit-tests logic-tests layout-rules flow signoff convert crossings clean
+.PHONY: all build cells logic gates layout plot overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
 
 all: build
 
@@ -21,7 +21,8 @@ $(BUILD)/cells/%.spice: cells/%_gen.py
 	$(PYTHON) $< > $@
 
 # co-simulation images for ngspice
-logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp $(BUILD)/benches/offset_search.vvp
+logic: $(BUILD)/logic/sar_cosim.vvp $(BUILD)/benches/trip_search.vvp $(BUILD)/benches/offset_search.vvp \
+  $(BUILD)/benches/overdrive_search.vvp
 
 $(BUILD)/logic/sar_cosim.vvp: rtl/sar_control.sv benches/sar_cosim.sv
 	mkdir -p $(dir $@)
@@ -30,6 +31,11 @@ $(BUILD)/logic/sar_cosim.vvp: rtl/sar_control.sv benches/sar_cosim.sv
 $(BUILD)/benches/%.vvp: benches/%.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s $* -o $@ $^
+
+# trip search that steps the overdrive after one search
+$(BUILD)/benches/overdrive_search.vvp: benches/trip_search.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s trip_search -P trip_search.SWEEP=1 -o $@ $^
 
 # gate-level netlist on the kit's cells
 gates: $(BUILD)/logic/sar_control_gates.spice
@@ -89,3 +95,10 @@ clean:
 # block benches at the crossings of the specification's ranges, outside CI
 crossings: build
 	signoff sim benches/crossings.toml sampler level_shifter dac_driver offset leakage decision --out build/crossings
+
+# decision time against overdrive at tt and slow_hot, outside CI
+OVERDRIVE_RUN ?= $(BUILD)/overdrive
+
+overdrive: build
+	signoff sim signoff/eggzero.toml overdrive --corner tt,slow_hot --out $(OVERDRIVE_RUN)
+

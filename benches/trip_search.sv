@@ -1,7 +1,9 @@
 // Trip point search for the decision bench
 `timescale 1ns / 1ps
 
-module trip_search (
+module trip_search #(
+    parameter bit SWEEP = 1'b0
+) (
     input  wire [1:0]  sense,
     output wire [23:0] drive
 );
@@ -11,6 +13,7 @@ module trip_search (
     localparam [14:0] MIDDLE    = 15'h4000;
     localparam [14:0] OVERDRIVE = 15'd128;
     localparam [3:0]  TRIALS    = 4'd10;
+    localparam [3:0]  STEPS     = SWEEP ? 4'd8 : 4'd1;
 
     localparam [1:0] SEARCH  = 2'd0;
     localparam [1:0] FINAL_A = 2'd1;
@@ -22,6 +25,7 @@ module trip_search (
     reg [1:0]  stage;
     reg [3:0]  bit_index;
     reg [3:0]  half;
+    reg [3:0]  step;
     reg        started;
 
     assign drive = {code, mark, negative, positive, trial, latch_enable, phi_s, phi_az, phi_top, clock};
@@ -30,6 +34,24 @@ module trip_search (
     // conversion, a final conversion two trials and one cycle to read the held decision.
     function [3:0] last_half(input [1:0] which);
         last_half = which == SEARCH ? 4'd9 : 4'd13;
+    endfunction
+
+    // Step the overdrive from 0.1 to 50 mV in 3.906 uV codes for the datasheet sweep,
+    // with one final pair at each step after a single search
+    function [14:0] overdrive(input [3:0] index);
+        if (!SWEEP)
+            overdrive = OVERDRIVE;
+        else
+            case (index)
+                4'd0:    overdrive = 15'd26;
+                4'd1:    overdrive = 15'd51;
+                4'd2:    overdrive = 15'd128;
+                4'd3:    overdrive = 15'd256;
+                4'd4:    overdrive = 15'd512;
+                4'd5:    overdrive = 15'd1280;
+                4'd6:    overdrive = 15'd2560;
+                default: overdrive = 15'd12800;
+            endcase
     endfunction
 
     initial begin
@@ -43,6 +65,7 @@ module trip_search (
         result    = MIDDLE;
         stage     = SEARCH;
         half      = 4'd0;
+        step      = 4'd0;
         started   = 1'b0;
         $display("trip_search: start");
     end
@@ -57,9 +80,18 @@ module trip_search (
             case (stage)
                 FINAL_A: begin
                     stage = FINAL_B;
-                    code  = result - OVERDRIVE;
+                    code  = result - overdrive(step);
                 end
-                FINAL_B: stage = IDLE;
+                FINAL_B: begin
+                    step = step + 4'd1;
+                    if (step == STEPS) begin
+                        stage = IDLE;
+                    end else begin
+                        stage = FINAL_A;
+                        code  = result + overdrive(step);
+                        $display("trip_search: overdrive %0d", overdrive(step));
+                    end
+                end
                 default: ;
             endcase
         end else begin
@@ -75,7 +107,8 @@ module trip_search (
                 result    = bottom + search;
                 $display("trip_search: result %0d", result);
                 stage = FINAL_A;
-                code  = result + OVERDRIVE;
+                code  = result + overdrive(step);
+                $display("trip_search: overdrive %0d", overdrive(step));
             end else begin
                 bit_index = bit_index - 4'd1;
                 search[bit_index] = 1'b1;
