@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates layout plot overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
+.PHONY: all build cells logic gates layout plot plots overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
 
 all: build
 
@@ -102,3 +102,10 @@ OVERDRIVE_RUN ?= $(BUILD)/overdrive
 overdrive: build
 	signoff sim signoff/eggzero.toml overdrive --corner tt,slow_hot --out $(OVERDRIVE_RUN)
 
+# datasheet curves from a sign-off run and an overdrive run, with CODES and SPECTRUM naming
+# the linearity and dynamic benches' files once those exist
+SIGNOFF_RUN ?= $(BUILD)/signoff/eggzero
+
+plots:
+	$(PYTHON) tools/plots.py --signoff $(SIGNOFF_RUN) --overdrive $(OVERDRIVE_RUN) \
+	  $(if $(CODES),--codes $(CODES)) $(if $(SPECTRUM),--spectrum $(SPECTRUM)) --output doc
