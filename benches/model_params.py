@@ -137,7 +137,7 @@ def subcircuits(text):
     text = re.sub(r"\n\+", " ", text)
     cells, current = {}, None
     for line in text.splitlines():
-        words = line.split()
+        words = re.split(r"\s[$;]", line)[0].split()
         if not words or words[0].startswith("*"):
             continue
         keyword = words[0].lower()
