@@ -13,6 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import codes  # noqa: E402
 import common_mode  # noqa: E402
+import model  # noqa: E402
+import model_params  # noqa: E402
 
 PERIOD_NS = 1000 / 14
 CYCLES = 14
@@ -204,6 +206,21 @@ def main():
     print(f"cm_low_v = {min(samples):.4f}")
     print(f"cm_high_v = {max(samples):.4f}")
     print(f"plate_excursion_v = {excursion:.4f}")
+
+    # Convert the same inputs on the model, with parameters from the blocks at this corner
+    work = folder / "model"
+    work.mkdir(exist_ok=True)
+    pairs = [(input_common_mode + differential / 2, input_common_mode - differential / 2)
+             for differential, input_common_mode, _ in inputs]
+    (work / "inputs.txt").write_text("".join(f"{vinp!r} {vinn!r}\n" for vinp, vinn in pairs))
+    try:
+        model_params.block_parameters(work, work / "model.params")
+        modelled = model.run_model(work / "model.params", work / "inputs.txt", work / "codes.txt", work)
+    except (OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"conversion: the model run failed: {error}")
+    for (differential, _, _), code, model_code in zip(inputs, found, modelled):
+        print(f"conversion: vin {differential * 1000:+9.3f} mV  transistors {code:4d}  model {model_code:4d}")
+    print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(found, modelled))}")
 
 
 if __name__ == "__main__":

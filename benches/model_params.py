@@ -235,6 +235,15 @@ def read_noise(text):
     }
 
 
+def dac_share(parameters):
+    """The part of a bottom-plate step that reaches the top plates, the mean of both sides."""
+    shares = []
+    for side in "pn":
+        dac = sum(parameters[f"cap_{side}{bit}_ff"] for bit in BITS)
+        shares.append(dac / (dac + parameters[f"top_{side}_ff"]))
+    return sum(shares) / 2
+
+
 def comparator_noise(folder):
     """The .noise estimate at the comparator input, before the factor for output offset storage."""
     resistors = poly_resistors(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "comparator", "xcomp")
@@ -312,7 +321,10 @@ def block_parameters(folder, path):
     """Simulates every block that the model needs at the run's corner and writes the file."""
     parameters = corner_parameters()
     parameters.update(capacitances(folder))
-    parameters["offset_mv"] = comparator_offset(folder)
+
+    # The search reads the trip point on the bottom plates, and the model wants it at the
+    # comparator input, so scale it by the DAC's share of the top-plate capacitance
+    parameters["offset_mv"] = comparator_offset(folder) * dac_share(parameters)
     noise = comparator_noise(folder)
     parameters["noise_mv"] = math.sqrt(2) * noise["noise_mv"]
     parameters["tau"] = tracking(folder)

@@ -112,3 +112,40 @@ def test_parameter_file(tmp_path):
     assert "tau 0.05 1.9" in lines
     assert lines[-1] == "seed 3"
     assert sum(1 for line in lines if line.startswith("cap_")) == 22
+
+
+def test_dac_share_of_each_side():
+    parameters = {"top_p_ff": 2000.0, "top_n_ff": 6000.0}
+    for side in "pn":
+        for bit in model_params.BITS:
+            parameters[f"cap_{side}{bit}_ff"] = 6000.0 if bit == "9" else 0.0
+    assert model_params.dac_share(parameters) == pytest.approx((0.75 + 0.5) / 2)
+
+
+def ideal_parameters(offset_mv):
+    parameters = {"corner": "tt", "temperature_c": -273.0, "refp_v": 1.05, "refn_v": 0.05, "vcm_v": 0.55,
+                  "top_p_ff": 0.0, "top_n_ff": 0.0, "offset_mv": offset_mv, "noise_mv": 0.0,
+                  "tau": [(0.05, 1.0), (1.05, 1.0)], "seed": 1}
+    for side in "pn":
+        for bit in model_params.BITS:
+            parameters[f"cap_{side}{bit}_ff"] = 6.32 * 2 ** int(bit) if bit != "t" else 6.32
+    return parameters
+
+
+def test_the_model_reads_the_parameter_file(tmp_path):
+    # An ideal converter near 0 K converts code centres exactly, and an offset of one LSB at the
+    # comparator input moves every code down by one
+    sys.path.insert(0, str(ROOT / "tools"))
+    import codes
+    import model
+
+    wanted = [3, 256, 600, 1020]
+    inputs = tmp_path / "inputs.txt"
+    inputs.write_text("".join(f"{0.55 + codes.code_centre_v(code) / 2!r} {0.55 - codes.code_centre_v(code) / 2!r}\n"
+                              for code in wanted))
+    for offset_mv, shift in ((0.0, 0), (1000 * codes.LSB_V, -1), (-1000 * codes.LSB_V, 1)):
+        folder = tmp_path / f"offset_{shift}"
+        folder.mkdir()
+        model_params.write_parameters(folder / "model.params", ideal_parameters(offset_mv))
+        found = model.run_model(folder / "model.params", inputs, folder / "codes.txt", folder)
+        assert found == [code + shift for code in wanted]
