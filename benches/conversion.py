@@ -157,6 +157,16 @@ quit
 """
 
 
+def model_codes(work, inputs):
+    """Codes of the model for the test inputs, with parameters from the blocks at this corner."""
+    work.mkdir(exist_ok=True)
+    pairs = [(input_common_mode + differential / 2, input_common_mode - differential / 2)
+             for differential, input_common_mode, _ in inputs]
+    (work / "inputs.txt").write_text("".join(f"{vinp!r} {vinn!r}\n" for vinp, vinn in pairs))
+    model_params.block_parameters(work, work / "model.params")
+    return model.run_model(work / "model.params", work / "inputs.txt", work / "codes.txt", work)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vvp = ROOT / "build" / "logic" / "sar_cosim.vvp"
@@ -207,15 +217,9 @@ def main():
     print(f"cm_high_v = {max(samples):.4f}")
     print(f"plate_excursion_v = {excursion:.4f}")
 
-    # Convert the same inputs on the model, with parameters from the blocks at this corner
-    work = folder / "model"
-    work.mkdir(exist_ok=True)
-    pairs = [(input_common_mode + differential / 2, input_common_mode - differential / 2)
-             for differential, input_common_mode, _ in inputs]
-    (work / "inputs.txt").write_text("".join(f"{vinp!r} {vinn!r}\n" for vinp, vinn in pairs))
+    # Convert the same inputs on the model
     try:
-        model_params.block_parameters(work, work / "model.params")
-        modelled = model.run_model(work / "model.params", work / "inputs.txt", work / "codes.txt", work)
+        modelled = model_codes(folder / "model", inputs)
     except (OSError, RuntimeError, ValueError) as error:
         sys.exit(f"conversion: the model run failed: {error}")
     for (differential, _, _), code, model_code in zip(inputs, found, modelled):

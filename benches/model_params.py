@@ -24,7 +24,6 @@ OFFSET_INPUT_COMMON_MODE_V = 0.60
 NOISE_COMMON_MODE_V = 0.505
 PROBE_HZ = 1e6
 SAMPLER_POINTS = 7
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FAILURE = re.compile(r"(?im)^(error|.*failed!)|aborted|timestep too small")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
