@@ -9,7 +9,7 @@ from pathlib import Path
 
 def run_seconds(folder):
     """From the oldest file in a run folder to the newest one anywhere below it."""
-    starts = [entry.stat().st_mtime for entry in folder.iterdir() if entry.is_file()]
+    starts = [entry.lstat().st_mtime for entry in folder.iterdir() if entry.is_file() or entry.is_symlink()]
     ends = [Path(top, name).lstat().st_mtime for top, _, names in os.walk(folder) for name in names]
     if not starts:
         raise ValueError(f"{folder} holds no files")
