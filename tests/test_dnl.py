@@ -1,10 +1,14 @@
 import dataclasses
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import command_line  # noqa: E402
+from command_line import figures  # noqa: E402
 
 import dnl
 
@@ -31,18 +35,7 @@ def expected_end_point_inl(changes):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(TOOL), *map(str, arguments)], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return command_line.run(TOOL, *arguments)
 
 
 def write_histogram(path, counts):

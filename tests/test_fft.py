@@ -1,11 +1,15 @@
 import dataclasses
 import math
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import command_line  # noqa: E402
+from command_line import figures  # noqa: E402
 
 import codes
 import fft
@@ -25,18 +29,7 @@ def ideal_record(length, cycles, amplitude_v, phase=0.3):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(TOOL), *map(str, arguments)], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return command_line.run(TOOL, *arguments)
 
 
 # Known answers, kept apart so that the wrong results below can be put through them
