@@ -5,22 +5,14 @@
 XMNI INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives one input device only
 XMPI INB IN VDD VDD sg13_lv_pmos w=1u l=0.13u $ about equal rise and fall
 
-* Drive the input devices through rppd. A fast input edge turns the cascode on
-* in tens of picoseconds, and its drain then supplies part of the new channel
-* charge, which lifts the high core node about 0.1 V above VDDHV at ff. The RC
-* slows that turn-on, and its slow fall keeps the other input device on until
-* the cross-coupled PMOS conducts, so the released node stays near ground.
-XRGX IN GATEX VSS rppd w=0.5u l=104u $ 54 kohm, about 0.7 ns with the input device gate
-XRGY INB GATEY VSS rppd w=0.5u l=104u $ same as XRGX
-
 * Cascode each pull-down with an hv NMOS whose gate sits on VDD. A bare hv
 * pull-down couples the input edge through its large overlap into the core
 * node and kicks it 0.5 V beyond the rails, which puts more than VDDHV on the
 * hv gates. The pull-downs are sized to win against the cross-coupled PMOS at
 * slow NMOS, fast PMOS, 1.08 V and -40 C, and still flip at 0.9 V there.
-XMIP CASCODEX GATEX VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ input device, strong against the PMOS
+XMIP CASCODEX IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ input device, strong against the PMOS
 XMCP NODEX VDD CASCODEX VSS sg13_hv_nmos w=12u l=0.6u ng=4 $ cascode, sets the pull-down at VDD gate drive
-XMIN CASCODEY GATEY VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ same as XMIP
+XMIN CASCODEY INB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 $ same as XMIP
 XMCN NODEY VDD CASCODEY VSS sg13_hv_nmos w=12u l=0.6u ng=4 $ same as XMCP
 
 * cross-coupled pair
@@ -28,13 +20,11 @@ XMPP NODEX NODEY VDDHV VDDHV sg13_hv_pmos w=0.4u l=1u $ weak, so the pull-downs 
 XMPN NODEY NODEX VDDHV VDDHV sg13_hv_pmos w=0.4u l=1u $ same as XMPP
 
 * Skew the first inverters toward a low threshold, because the core rises
-* slowly through the weak PMOS and falls fast. Keep them small, because the
-* channel charge of the NMOS that turns off as the core falls pushes its
-* output below ground, and slower edges there kick the switch gates less.
-XNAP OUTBUF NODEY VSS VSS sg13_hv_nmos w=0.75u l=0.6u $ low threshold, small turn-off charge
-XPAP OUTBUF NODEY VDDHV VDDHV sg13_hv_pmos w=0.5u l=0.6u $ low threshold, light load on the core
-XNAN OUTBBUF NODEX VSS VSS sg13_hv_nmos w=0.75u l=0.6u $ same as XNAP
-XPAN OUTBBUF NODEX VDDHV VDDHV sg13_hv_pmos w=0.5u l=0.6u $ same as XPAP
+* slowly through the weak PMOS and falls fast.
+XNAP OUTBUF NODEY VSS VSS sg13_hv_nmos w=1.5u l=0.6u $ low threshold, light load on the core
+XPAP OUTBUF NODEY VDDHV VDDHV sg13_hv_pmos w=1u l=0.6u $ low threshold, light load on the core
+XNAN OUTBBUF NODEX VSS VSS sg13_hv_nmos w=1.5u l=0.6u $ same as XNAP
+XPAN OUTBBUF NODEX VDDHV VDDHV sg13_hv_pmos w=1u l=0.6u $ same as XPAP
 
 * output inverters
 XNBP OUT OUTBUF VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ drives about 0.6 pF of switch gates

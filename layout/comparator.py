@@ -542,24 +542,22 @@ SHIFT_N = shift_tracks[-1] + 0.89
 shift_vddhv_y, shift_vss_y = SHIFT_P - 3.8, SHIFT_N + 4.2
 tracks = {}
 for n, nets in enumerate((("IN", "OUT"), ("INB", "OUTB"), ("CX",), ("CY",), ("VDD",), ("NODEX",), ("NODEY",),
-                          ("OUTBUF", "GATEX"), ("OUTBBUF", "GATEY"))):
+                          ("OUTBUF",), ("OUTBBUF",))):
     tracks.update({net: shift_tracks[n] for net in nets})
 shift_low = lay_out([("pmos", 1, 0.13, 1, ["INB", None], ["IN"], "R")], SHIFT_X + 0.6, +1)
 shift_low += lay_out([("pmosHV", 0.4, 1.0, 1, ["NODEX", "VDDHV"], ["NODEY"], "R"),
                       ("pmosHV", 0.4, 1.0, 1, ["VDDHV", "NODEY"], ["NODEX"], "R"),
-                      ("pmosHV", 0.5, 0.6, 1, ["OUTBUF", "VDDHV"], ["NODEY"], "R"),
-                      ("pmosHV", 0.5, 0.6, 1, ["OUTBBUF", "VDDHV"], ["NODEX"], "R"),
+                      ("pmosHV", 1, 0.6, 1, ["OUTBUF", "VDDHV"], ["NODEY"], "R"),
+                      ("pmosHV", 1, 0.6, 1, ["OUTBBUF", "VDDHV"], ["NODEX"], "R"),
                       ("pmosHV", 12, 0.6, 4, ["OUT", "VDDHV", "OUT", "VDDHV", "OUT"], ["OUTBUF"], "R"),
                       ("pmosHV", 12, 0.6, 4, ["OUTB", "VDDHV", "OUTB", "VDDHV", "OUTB"], ["OUTBBUF"], "R")],
                      SHIFT_X + 6.0, +1, 1.4)
-# Take the input inverter NMOS gate on the right, so that IN joins its tracks beside the PMOS gate and
-# clear of the VDD riser of the lv well
-shift_high = lay_out([("nmos", 0.5, 0.13, 1, ["INB", "VSS"], ["IN"], "R"), ("nmos", 4, 0.13, 2, ["CX", "VSS", "CX"], ["GATEX"], "L"),
-                      ("nmos", 4, 0.13, 2, ["CY", "VSS", "CY"], ["GATEY"], "L")], SHIFT_X + 0.6, +1)
+shift_high = lay_out([("nmos", 0.5, 0.13, 1, ["INB", "VSS"], ["IN"], "L"), ("nmos", 4, 0.13, 2, ["CX", "VSS", "CX"], ["IN"], "L"),
+                      ("nmos", 4, 0.13, 2, ["CY", "VSS", "CY"], ["INB"], "L")], SHIFT_X + 0.6, +1)
 shift_high += lay_out([("nmosHV", 12, 0.6, 4, ["NODEX", "CX", "NODEX", "CX", "NODEX"], ["VDD"], "L"),
                        ("nmosHV", 12, 0.6, 4, ["NODEY", "CY", "NODEY", "CY", "NODEY"], ["VDD"], "L"),
-                       ("nmosHV", 0.75, 0.6, 1, ["OUTBUF", "VSS"], ["NODEY"], "L"),
-                       ("nmosHV", 0.75, 0.6, 1, ["OUTBBUF", "VSS"], ["NODEX"], "L"),
+                       ("nmosHV", 1.5, 0.6, 1, ["OUTBUF", "VSS"], ["NODEY"], "L"),
+                       ("nmosHV", 1.5, 0.6, 1, ["OUTBBUF", "VSS"], ["NODEX"], "L"),
                        ("nmosHV", 6, 0.6, 2, ["OUT", "VSS", "OUT"], ["OUTBUF"], "L"),
                        ("nmosHV", 6, 0.6, 2, ["OUTB", "VSS", "OUTB"], ["OUTBBUF"], "L")], SHIFT_X + 9.0, +1, 1.4)
 shift = rows(shift_low, shift_high, SHIFT_P, SHIFT_N, (("VDDHV", shift_vddhv_y), ("VSS", shift_vss_y)), tracks)
@@ -584,22 +582,6 @@ stack(well_x - 0.5, shift_vddhv_y, 1, 3)
 vline("metal3", well_x - 0.5, shift_vddhv_y, tracks["VDD"])
 via(2, well_x - 0.5, tracks["VDD"])
 hline("metal2", tracks["VDD"], well_x - 0.5, min(x for x, _ in shift["VDD"]))
-
-# Input device gate resistors, left of the level shifter
-gate_resistors = resistors(43.0, SHIFT_N, [13.0] * 16, 0.9)
-(gate_low, gate_high) = zip(*gate_resistors)
-
-# Join eight stripes a chain, both ends at the bottom
-for k in range(15):
-    if k != 7:
-        jumper((gate_low if k % 2 else gate_high)[k], (gate_low if k % 2 else gate_high)[k + 1])
-
-# Run each chain end to its net's track
-for (x, y), net in ((gate_low[0], "IN"), (gate_low[7], "GATEX"), (gate_low[8], "INB"), (gate_low[15], "GATEY")):
-    stack(x, y, 1, 4)
-    vline("metal4", x, y, tracks[net])
-    via(4, x, tracks[net])
-    hline("metal5", tracks[net], x, min(point_x for point_x, point_y in shift[net] if point_y > shift_tracks[-1]))
 
 
 # Auto-zero switches under the latch, drains on the capacitor exits
