@@ -66,9 +66,11 @@ Operating conditions
      - MHz
 
 At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
-source, which is above the kit's 3.3 V gate rating at 27 C. Switching overshoot in the level shifters adds
-up to 0.14 V for about 50 ps (sampler bench, fast_hot). You should keep VDDHV at 3.3 V where the lifetime
-of the part matters more than the drive margin.
+source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
+part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 260dd13), against the project's 3.6 V
+limit, which stays open in ``signoff/pending``.
+Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
 Pins
 ----

@@ -79,7 +79,7 @@ the status of that run is in the README's results table and in ``signoff/pending
        comparator noise power that .noise reports.
      - minor
      - The model takes sqrt(2) times the .noise figure.
-     - dynamic bench (pending with the model)
+     - benches/model_params.py multiplies the .noise estimate by sqrt(2); dynamic bench (sndr at slow_hot)
    * - 11
      - After reset the first DONE presents a code that was never converted, and bit 0 is stored on the
        edge that loads DATA.
@@ -116,10 +116,11 @@ the status of that run is in the README's results table and in ``signoff/pending
    * - R2-4
      - The model has no tracking time constant, so the near-Nyquist SNDR row cannot see a slow sampler.
      - serious
-     - The sampler's time constant and its spread over the input range are measured on transistors; the
-       model's tracking term waits for the model.
-     - project rows tracking_tau and tracking_spread (sampler bench); the model term is pending with the
-       model
+     - The sampler's time constant and its spread over the input range are measured on transistors, and
+       the model tracks each plate with the time constant at its input voltage, read from the sampler
+       bench at the same corner.
+     - project rows tracking_tau and tracking_spread (sampler bench); tracking rows of the model's
+       parameter file (benches/model_params.py), used by the conversion and dynamic benches
 
 The first cut of the whole converter was then read as netlists and run again at slow_cold and fast_hot
 with its inner nodes written out, and the revised plan was read once more against the locked limits.

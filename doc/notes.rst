@@ -213,3 +213,37 @@ integration stopped full runs with a too-small time step at three corners. Trape
 alone took 99 s and gave the same codes. Full runs with it at all five corners, run by hand on the
 cells of the sign-off run of commit f8135a4, gave every code exact, cm_low 0.5062 V and cm_high
 0.5937 V as with gear, and took 773 to 1010 CPU seconds a corner, 4,230 s in all. The bench now uses it.
+
+CI budget
+---------
+The whole of ``.ci/run`` took 13,105 CPU seconds at commit f8135a4 and 12,219 s at commit 260dd13,
+against the 10,000 s that a machine with two cores can finish within CI's 120 minutes with some room.
+Three attempts are recorded. First, the offset, drift and leakage decks moved to KLU, which took 15 to
+17 % off each run with the same trip points. Second, the conversion bench's numerical options were
+measured on its first 3.5 us (the profile above): looser reltol and chgtol either saved nothing or
+stopped runs, and the trapezoidal rule took a fifth off at unchanged codes, which the bench now uses.
+Third, the offset bench was run at reltol 3e-4, which took 13 to 23 % off a sample and moved vos_mv by
+8 uV at tt and fast_hot sample 3, but lost the trip point of fast_hot sample 7, so the bench keeps 1e-4.
+What remains is device evaluation. The extracted comparator holds 105 transistors against the schematic's
+58, because each finger and dummy of the drawn core is a device of its own, and it made the conversion
+bench 23 % slower. The run therefore stays above its budget, and ``signoff/pending`` lists it.
+
+Ideal quantizer SNDR
+--------------------
+An ideal floor(Vin/LSB + 512) quantizer of a full-scale coherent sine reads 61.90 dB, not 61.96 dB, in
+a single record, and moves by up to 0.08 dB either way as the amplitude moves across the top LSB. The
+61.96 dB of 6.02 N + 1.76 dB holds for the average over amplitudes across that LSB, 61.960 dB over 16
+amplitudes, so the known-answer test of tools/fft.py averages 16 records and holds each single one to
+0.1 dB.
+
+Level shifter gate resistors
+----------------------------
+54 kOhm of rppd in series with each input-device gate of the level shifter, with the first inverters at
+half size, brought hv_gate_max from 3.738 V to 3.634 V at fast_hot and 3.643 V at fast_cold (sampler
+bench), with every other sampler and shifter row met. What remains is the sampling-switch gate, held at
+VDDHV by its output PMOS and lifted by the channel charge of an input step and by the top-plate clamps
+closing. The attempts (series drain resistors, weaker input devices, a longer cascode, gate resistors,
+weak lv gate drivers, smaller first inverters) are recorded with their figures on branch hv. In the
+sign-off run of commit f701563, 33 of the 100 offset runs then stopped with a too-small time step at
+10 ps, at a node of the new resistors inside the comparator's auto-zero shifter, under gear and trap
+alike, so the change was taken out of the design again until the offset deck's start is mended.
