@@ -21,37 +21,45 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ## Results
 
-Figures from `make test` in a clean clone of commit 4037513 on 2026-12-24 (`signoff run
-signoff/eggzero.toml`, all five corners), unless the last column names another run. Every transistor
-figure is from the schematic with estimated wire loads, because no layout has been drawn yet; nothing here
-is from an extracted layout or the model. `signoff/pending` lists every row that is not met or not built,
-with its reason.
+Figures from `.ci/run` on clean clones with an empty HOME: the sign-off run of commit 260dd13 (exit 0,
+SIGNOFF OPEN) for the offset rows, and of commit f701563 for the rest. The run of f701563 failed:
+33 of its 100 offset runs stopped with a too-small time step at their start, after a change of the
+level shifter that has since been taken out again (commit 4b9c0fe, design notes). No full run has been
+made of the current commit. The comparator core is drawn, and every bench that holds it simulates its
+extracted netlist with wiring capacitance; the sampler, clamps, DAC and drivers are schematics with
+estimated wire loads. `signoff/pending` lists every row that is not met, with its reason.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| offset_az | within 1.9 mV, mean and 3 sigma | 0.53 mV (tt, 20 samples) | schematic | sign-off run |
-| offset_raw (stretch) | none | -2.73 mV (tt, 20 samples) | schematic | sign-off run |
-| codes_typical, codes | at most 2 LSB | 0 LSB at every corner, 20 inputs each | schematic, logic in Icarus | sign-off run |
-| decision_time | at most 15 ns | 5.71 ns at slow_hot | schematic | sign-off run |
-| power | at most 400 uW | 100.1 uW at tt | schematic, gate-level logic | sign-off run |
-| reset | 0 unknown outputs | 0 | RTL in Icarus | sign-off run |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 9.07 ns, 0.10 ns | routed netlist | sign-off run |
-| flow_violations | 0 | 0 | routed netlist | sign-off run |
-| zero_scale (project) | 0 LSB | 0 LSB | schematic | sign-off run |
-| preamp_gain (project) | at least 12 | 28.0 (tt, 20 samples) | schematic | sign-off run |
-| trip_shift (project) | within 0.1 mV | -0.114 mV at fast_hot, unmet | schematic | sign-off run |
-| tracking_tau (project) | at most 3 ns | 1.92 ns at slow_hot | schematic | sign-off run |
-| tracking_spread (project) | at most 0.1 ns | 0.091 ns at slow_hot | schematic | sign-off run |
-| sampler_shifters (project) | at most 5 ns | 3.11 ns at slow_hot | schematic | sign-off run |
-| hv_gate_max (project) | at most 3.6 V | 3.74 V at fast_hot, unmet | schematic | sign-off run |
-| shifter_cross (project) | at most 5 ns | 1.64 ns | schematic | sign-off run |
-| dac_settling (project) | at most 20 ns | 5.67 ns at slow_hot | schematic | sign-off run |
-| model_agreement, dnl, sndr, logic_bench, inl, drift | | not built yet | | `signoff/pending` |
+| offset_az | within 1.9 mV, mean and 3 sigma | 1.118 mV at fast_hot, 20 samples a corner | extracted core | 260dd13 |
+| offset_raw (stretch) | none | -3.05 mV at tt | extracted core | 260dd13 |
+| drift (stretch) | at most 1 mV | -0.539 mV, 10 samples at each of three corners | extracted core | 260dd13 |
+| codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core, logic in Icarus | f701563 |
+| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors | f701563 |
+| decision_time | at most 15 ns | 6.694 ns at slow_hot | extracted core | f701563 |
+| dnl | at most 0.5 LSB | 0.1875 LSB, 10 DAC mismatch samples | model | f701563 |
+| inl (stretch) | at most 0.5 LSB | 0.156 LSB | model | f701563 |
+| sndr | at least 57 dB | 61.39 dB at slow_hot, comparator noise an estimate from .noise | model | f701563 |
+| power | at most 400 uW | 102.4 uW at tt | transistors, gate-level logic | f701563 |
+| logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus | f701563 |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist | f701563 |
+| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core | 260dd13 |
+| offset_az_high_cm (project) | within 1.9 mV | 1.15 mV at fast_hot | extracted core | 260dd13 |
+| trip_shift (project) | within 0.1 mV | 0.0983 mV at fast_hot | extracted core | f701563 |
+| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5059 V, 0.5930 V | extracted core | f701563 |
+| plate_excursion (project) | at most 0.1 V | 0.389 V at slow_hot, unmet | schematic | f701563 |
+| hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic | 260dd13 |
 
-Power at tt splits into VDD 67.5 uW, VDDHV 17.0, REFP 12.9, REFN -0.7, IBIAS 3.2 and CLK 0.2 uW (power
-bench output at tt, by hand). The whole of `.ci/run` took 1358 s (23 minutes) on 8 cores, nearly all of it in the sign-off run. The offset bench
-takes 100 to 135 s a sample, and the conversion bench about 12 minutes a corner, so a machine with two
-cores will need about three times as long.
+The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core
+(6,079 um2, commit 260dd13), and its decision_time is met on the drawn core alone.
+
+Run time. The whole of `.ci/run` took 12,219 CPU seconds (40 minutes on 8 cores) at 260dd13 and 12,546
+CPU seconds (36 minutes) at f701563, above the 10,000 s budget, which stays open in `signoff/pending`.
+Seconds of each bench at f701563, counted from the run folders by `tools/run_seconds.py`, against the
+plan's budget: conversion 4,612 (3,400), offset 3,809 (2,000), drift 830 (1,350), power 878 (1,100),
+decision 631 in eggzero and 665 in the comparator configuration (800 together), flow 230 (210), leakage,
+sampler, DAC driver and level shifter 519, linearity 159 (300), dynamic 33. The longest single run was
+a conversion at 1,045 s, under the 20-minute limit.
 
 ## Use
 
@@ -64,6 +72,7 @@ every corner and holds each figure to the specification, and only a run whose la
 |---|---|
 | `make test` | builds the logic images and the gate-level netlist, runs the unit and logic tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make convert` | converts the test inputs on the whole transistor-level converter at tt, with the SAR control co-simulated in Icarus, and prints the codes |
+| `make overdrive`, `make plots` | the decision time against overdrive, and the datasheet's curves from named run folders (outside CI) |
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD-flow-scripts
 and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages of
@@ -75,6 +84,8 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `cdac`, `dac_driver` and the top level `eggzero` are typed out by the scripts beside them |
 | `rtl/` | `sar_control.sv` |
+| `model/` | the real-number model and its bench (`doc/model.rst`) |
+| `layout/` | the comparator core's layout script and its picture |
 | `benches/` | ngspice decks and the conversion command bench, the co-simulation wrapper and the offset search |
 | `tools/` | product measurements: code error, average power, decision time, gate-level netlist writer |
 | `tests/` | unit tests of the measurements, the logic testbenches, planted faults |
