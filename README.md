@@ -53,7 +53,7 @@ estimated wire loads. `signoff/pending` lists every row that is not met, with it
 The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core
 (6,079 um2, commit 260dd13), and its decision_time is met on the drawn core alone.
 
-Run time. The whole of `.ci/run` took 12,219 CPU seconds (40 minutes on 8 cores) at 260dd13 and 12,546
+Run time. The whole of `.ci/run` took 12,219 CPU seconds (40 minutes on 8 cores) at 260dd13 and 12,549
 CPU seconds (36 minutes) at f701563, above the 10,000 s budget, which stays open in `signoff/pending`.
 Seconds of each bench at f701563, counted from the run folders by `tools/run_seconds.py`, against the
 plan's budget: conversion 4,612 (3,400), offset 3,809 (2,000), drift 830 (1,350), power 878 (1,100),
