@@ -6,7 +6,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,7 +23,6 @@ OFFSET_INPUT_COMMON_MODE_V = 0.60
 NOISE_COMMON_MODE_V = 0.505
 PROBE_HZ = 1e6
 SAMPLER_POINTS = 7
-FAILURE = re.compile(r"(?im)^(error|.*failed!)|aborted|timestep too small")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
@@ -38,13 +36,8 @@ def spice_number(text):
 
 def simulate(folder, name, text):
     """Runs one deck in the run folder and returns its log; any ngspice failure is an error."""
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    print(f"model_params: running {name}", flush=True)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(output):
+    done, log, output = offset.simulate(folder, name, text, "model_params")
+    if done.returncode != 0 or offset.FAILURE.search(output):
         raise RuntimeError(f"ngspice failed on {name} (exit {done.returncode}); see {log}")
     return output
 

@@ -111,10 +111,10 @@ def read_figures(text, names):
     return figures
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, bench="offset"):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    print(f"offset: running {name}", flush=True)
+    print(f"{bench}: running {name}", flush=True)
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     return done, log, log.read_text(errors="replace")
