@@ -174,7 +174,7 @@ Figures are from the schematic with estimated wire loads, from `make test` in a 
 4037513 on 2026-12-24 (the sign-off run) unless the run column says otherwise. Rows that need the
 real-number model are not measured yet and are listed in ``signoff/pending``. This table has not been
 brought up to date with the drawn core and the model: the README's results table holds the figures of
-the later sign-off runs of commits 260dd13 (extracted core) and f701563 (extracted core and model).
+the later sign-off runs of commits 7c90561 (extracted core) and f701563 (extracted core and model).
 
 .. list-table::
    :header-rows: 1

@@ -21,19 +21,19 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ## Results
 
-Figures from `.ci/run` on clean clones with an empty HOME: the sign-off run of commit 260dd13 (exit 0,
-SIGNOFF OPEN) for the offset rows, and of commit f701563 for the rest. The run of f701563 failed:
-33 of its 100 offset runs stopped with a too-small time step at their start, after a change of the
-level shifter that has since been taken out again (commit 4b9c0fe, design notes). No full run has been
-made of the current commit. The comparator core is drawn, and every bench that holds it simulates its
-extracted netlist with wiring capacitance; the sampler, clamps, DAC and drivers are schematics with
-estimated wire loads. `signoff/pending` lists every row that is not met, with its reason.
+Figures from `.ci/run` on clean clones with an empty HOME. The offset rows are from the sign-off run of
+commit 7c90561 (exit 0, both configurations SIGNOFF OPEN), the first with the offset rig taking VDDHV
+from the corner. The other rows are from the run of commit f701563, which failed only on the offset rows
+after a level shifter change that 7c90561 no longer has (design notes). The comparator core is drawn,
+and every bench that holds it simulates its extracted netlist with wiring capacitance; the sampler,
+clamps, DAC and drivers are schematics with estimated wire loads. `signoff/pending` lists every row that
+is not met, with its reason.
 
 | Row | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|
-| offset_az | within 1.9 mV, mean and 3 sigma | 1.118 mV at fast_hot, 20 samples a corner | extracted core | 260dd13 |
-| offset_raw (stretch) | none | -3.05 mV at tt | extracted core | 260dd13 |
-| drift (stretch) | at most 1 mV | -0.539 mV, 10 samples at each of three corners | extracted core | 260dd13 |
+| offset_az | within 1.9 mV, mean and 3 sigma | 1.125 mV at fast_hot, 20 samples a corner | extracted core | 7c90561 |
+| offset_raw (stretch) | none | -3.05 mV at tt | extracted core | 7c90561 |
+| drift (stretch) | at most 1 mV | 0.305 mV at fast_hot, 10 samples at each of three corners | extracted core | 7c90561 |
 | codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core, logic in Icarus | f701563 |
 | model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors | f701563 |
 | decision_time | at most 15 ns | 6.694 ns at slow_hot | extracted core | f701563 |
@@ -43,23 +43,24 @@ estimated wire loads. `signoff/pending` lists every row that is not met, with it
 | power | at most 400 uW | 102.4 uW at tt | transistors, gate-level logic | f701563 |
 | logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus | f701563 |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist | f701563 |
-| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core | 260dd13 |
-| offset_az_high_cm (project) | within 1.9 mV | 1.15 mV at fast_hot | extracted core | 260dd13 |
+| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core | 7c90561 |
+| offset_az_high_cm (project) | within 1.9 mV | 1.157 mV at fast_hot | extracted core | 7c90561 |
 | trip_shift (project) | within 0.1 mV | 0.0983 mV at fast_hot | extracted core | f701563 |
 | cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5059 V, 0.5930 V | extracted core | f701563 |
 | plate_excursion (project) | at most 0.1 V | 0.389 V at slow_hot, unmet | schematic | f701563 |
-| hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic | 260dd13 |
+| hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic | 7c90561 |
 
 The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core
-(6,079 um2, commit 260dd13), and its decision_time is met on the drawn core alone.
+(6,079 um2, commit 7c90561), and its decision_time is met on the drawn core alone.
 
-Run time. The whole of `.ci/run` took 12,219 CPU seconds (40 minutes on 8 cores) at 260dd13 and 12,549
-CPU seconds (36 minutes) at f701563, above the 10,000 s budget, which stays open in `signoff/pending`.
-Seconds of each bench at f701563, counted from the run folders by `tools/run_seconds.py`, against the
-plan's budget: conversion 4,612 (3,400), offset 3,809 (2,000), drift 830 (1,350), power 878 (1,100),
-decision 631 in eggzero and 665 in the comparator configuration (800 together), flow 230 (210), leakage,
-sampler, DAC driver and level shifter 519, linearity 159 (300), dynamic 33. The longest single run was
-a conversion at 1,045 s, under the 20-minute limit.
+Run time. The whole of `.ci/run` took 11,629 CPU seconds (34 minutes on 8 cores) at 7c90561, above the
+10,000 s budget, which stays open in `signoff/pending`. Seconds of each bench at f701563, counted from
+the run folders by `tools/run_seconds.py`, against the plan's budget: conversion 4,612 (3,400), offset
+3,809 (2,000), drift 830 (1,350), power 878 (1,100), decision 631 in eggzero and 665 in the comparator
+configuration (800 together), flow 230 (210), leakage, sampler, DAC driver and level shifter 519,
+linearity 159 (300), dynamic 33. At 7c90561 the conversion took 4,731 s, the offset 3,276 s and the
+drift 654 s, 11,448 s over all benches. The longest single run was a conversion at 1,098 s, under the
+20-minute limit.
 
 ## Use
 
