@@ -6,12 +6,46 @@ Its comparator is a resistively loaded two-stage preamplifier with output offset
 StrongARM latch. The preamplifier is auto-zeroed in every conversion, so the input-referred offset stays
 below one LSB from -40 C to 125 C without trim.
 
-Every figure below names the run that made it and says whether it comes from the schematic, an extracted
-layout or the model. The comparator core (preamplifier, storage capacitors, auto-zero switches and
-latch) is drawn, and every bench that holds a comparator simulates its extracted netlist with wiring
-capacitance. The sampler, the top-plate clamps, the DAC and its drivers are schematics with estimated
-wire loads. Figures that the specification asks for but that are not measured yet are listed as open,
-never left out.
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cell
+     - Circuit
+   * - Sampler
+     - ``sampler``
+     - sg13_hv NMOS bottom-plate switches, each scaled to its bit's capacitance, with their gates
+       driven from VDDHV through a level shifter
+   * - Top-plate clamps
+     - ``top_clamp``
+     - sg13_hv NMOS switches to VCM, the rppd divider that makes VCM from REFP and REFN
+   * - DAC
+     - ``cdac``
+     - binary-weighted cap_cmim array a side, 1024 units of 2 um x 2 um (6.4 fF) and one terminating
+       unit, each unit an instance of its own
+   * - DAC drivers
+     - ``dac_driver``
+     - a PMOS to REFP and an NMOS to REFN for each bit and side, with pre-drivers, high-impedance while
+       the input is tracked
+   * - Comparator
+     - ``comparator``, ``preamp``, ``latch``
+     - two resistively loaded stages with output offset storage (cap_cmim), sg13_hv auto-zero switches
+       with their own level shifter, StrongARM latch and set-reset latch
+   * - SAR control
+     - ``rtl/sar_control.sv``
+     - phases, ten trials and the output register, synthesised on sg13g2_stdcell
+
+The comparator core (``comparator`` with everything below it) is drawn by ``layout/comparator.py`` and
+occupies 94.8 um x 64.2 um (6,079 um2, area reported by the sign-off run, never binding). Every bench that
+holds a comparator simulates its extracted netlist with wiring capacitance. The sampler, the clamps, the
+DAC and its drivers are schematics with junction areas and estimated wire loads; the DAC array is not
+drawn yet.
+
+.. image:: comparator_layout.png
+   :alt: drawn comparator core
 
 Operating conditions
 --------------------
@@ -68,7 +102,7 @@ Operating conditions
 At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
 source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
 part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
-3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 260dd13), against the project's 3.6 V
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 7c90561), against the project's 3.6 V
 limit, which stays open in ``signoff/pending``.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
@@ -167,67 +201,291 @@ which takes about 4 us to recover at slow_cold (conversion bench, design notes).
 after power-up for at least 4 us. A later reset must last at least two clock cycles, so that the
 drivers reach the reset code.
 
+
 Performance
 -----------
 
-Figures are from the schematic with estimated wire loads, from `make test` in a clean clone of commit
-4037513 on 2026-12-24 (the sign-off run) unless the run column says otherwise. Rows that need the
-real-number model are not measured yet and are listed in ``signoff/pending``. This table has not been
-brought up to date with the drawn core and the model: the README's results table holds the figures of
-the later sign-off runs of commits 7c90561 (extracted core) and f701563 (extracted core and model).
+The figures below are from the sign-off run of commit 7c90561: ``.ci/run`` in a clean clone with an empty
+HOME, which runs ``make test``. A limit is a maximum of the magnitude unless it says "at least". A
+corner named in the table is the worst one of those that the row covers. "Extracted core" means that
+the bench ran the comparator's extracted netlist, "schematic" that it ran no comparator, and "model"
+that the figure comes from the real-number model with its parameters from block benches at that corner.
+Note that the sign-off report labels every eggzero row "on the schematic", because the top level is a
+schematic, even where it holds the extracted comparator.
+
+The rows of the specification:
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 12 22 16 14
 
-   * - Parameter
-     - Condition
-     - Value
-     - Run
-   * - Code error, 20 DC inputs at 0.50, 0.55 and 0.60 V common mode
-     - every corner
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Offset after auto-zero, mean and 3 sigma (offset_az)
+     - +-1.9 mV
+     - 1.125 mV (from -1.050 to 1.125 mV over the corners)
+     - every corner, 20 samples each
+     - extracted core
+   * - Offset without auto-zero, mean and 3 sigma (offset_raw, printed)
+     - none
+     - -3.05 mV (from -3.74 to 3.94 mV)
+     - every corner, 20 samples each
+     - extracted core
+   * - Offset drift from -40 to 125 C (drift, stretch)
+     - 1 mV
+     - 0.305 mV (from -0.539 to 0.305 mV)
+     - tt, slow_hot, fast_hot, 10 samples each
+     - extracted core
+   * - Code error, eight DC inputs from -0.9 to +0.9 FS (codes_typical)
+     - 2 LSB
      - 0 LSB
-     - sign-off run, conversion bench
-   * - Comparator offset after auto-zero, mean and 3 sigma
-     - tt, 20 fixed seeds
-     - 0.53 mV
-     - sign-off run, offset bench
-   * - Comparator offset without auto-zero, mean and 3 sigma
-     - tt, 20 fixed seeds
-     - 2.9 mV
-     - sign-off run, offset bench
-   * - Comparator offset after auto-zero
-     - fast_hot, 10 fixed seeds
-     - -0.09 mV mean, 0.34 mV sigma
-     - offset bench by hand
-   * - Preamplifier gain
-     - tt, 20 fixed seeds
-     - 28.0 V/V at least
-     - sign-off run, offset bench
-   * - Decision time, 0.5 mV overdrive after a full-scale residue of the other sign
+     - tt
+     - transistors, extracted core
+   * - Code error, the same inputs (codes)
+     - 2 LSB
+     - 0 LSB
+     - every corner
+     - transistors, extracted core
+   * - Decision time, 0.5 mV beyond the trip point after a full-scale residue (decision_time)
+     - 15 ns
+     - 6.69 ns (5.44 ns at slow_cold)
      - slow_hot, slow_cold
-     - 5.7 ns, 4.7 ns
-     - sign-off run, decision bench
-   * - Power, all pins
-     - tt, 1.2 V, 3.3 V, 27 C, 1 MS/s
-     - 100 uW
-     - sign-off run, power bench
-   * - MSB settling to 0.25 LSB
+     - extracted core
+   * - DNL, capacitor weights from ten DAC mismatch runs (dnl)
+     - 0.5 LSB
+     - 0.1875 LSB
+     - tt, 10 samples
+     - model
+   * - INL, the same weights (inl, stretch)
+     - 0.5 LSB
+     - 0.156 LSB
+     - tt, 10 samples
+     - model
+   * - SNDR, coherent sine near Nyquist (sndr)
+     - at least 57 dB
+     - 61.39 dB (SFDR 82.7 dB, ENOB 9.91 bits)
      - slow_hot
-     - 5.7 ns
-     - sign-off run, dac_driver bench
-   * - Tracking time constant, spread over the input range
-     - slow_hot
-     - 1.9 ns, 0.091 ns
-     - sign-off run, sampler bench
-   * - Trip shift after ten trials at +-0.9 FS (leakage)
+     - model
+   * - Power at 1 MS/s, every pin (power)
+     - 400 uW
+     - 100.4 uW
+     - tt, 1.2 V, 3.3 V, 27 C
+     - transistors, gate-level logic
+   * - Model against transistor codes, the DC inputs (model_agreement)
+     - 1 LSB
+     - 0 LSB
+     - every corner
+     - model and transistors
+   * - Self-checking logic bench, failed checks (logic_bench)
+     - 0
+     - 0
+     - none
+     - Icarus
+   * - Unknown outputs after reset (reset)
+     - 0
+     - 0
+     - none
+     - Icarus
+   * - Setup slack at 14 MHz (flow_setup_slack)
+     - at least 0
+     - 9.227 ns
+     - flow's slow and fast corners
+     - OpenROAD flow
+   * - Hold slack (flow_hold_slack)
+     - at least 0
+     - 0.099 ns
+     - flow's slow and fast corners
+     - OpenROAD flow
+   * - Detailed-routing violations (flow_violations)
+     - 0
+     - 0
+     - none
+     - OpenROAD flow
+
+The project's own rows, which hold the blocks to the budgets that the rows above rest on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 22 16 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Codes at the centres of 511 and 512 (zero_scale)
+     - 0 LSB
+     - 0 LSB
+     - every corner
+     - transistors, extracted core
+   * - Preamplifier gain at the latch inputs (preamp_gain)
+     - at least 12
+     - 15.9 (up to 47.6)
+     - every corner, 20 samples each
+     - extracted core
+   * - Offset after auto-zero at 0.50 V input common mode (offset_az_high_cm)
+     - +-1.9 mV
+     - 1.157 mV
+     - every corner, 20 samples each
+     - extracted core
+   * - Trip shift after ten trials at +-0.9 FS (trip_shift)
+     - +-0.1 mV
+     - 0.097 mV
      - fast_hot
-     - -0.11 mV
-     - sign-off run, leakage bench
-   * - Comparator noise, input referred (an estimate from .noise)
+     - extracted core
+   * - Tracking time constant, worst over the input range (tracking_tau)
+     - 3 ns
+     - 1.92 ns
      - slow_hot
-     - 147 uV rms
-     - noise deck by hand
-   * - SNDR, DNL, INL, drift
-     -
-     - not measured yet
-     - need the real-number model, or a run outside CI
+     - schematic
+   * - Spread of the tracking time constant (tracking_spread)
+     - 0.1 ns
+     - 0.091 ns
+     - slow_hot
+     - schematic
+   * - Delay of the sampler and clamp level shifters (sampler_shifters)
+     - 5 ns
+     - 3.11 ns
+     - slow_hot
+     - schematic
+   * - Largest gate voltage on an sg13_hv device (hv_gate_max)
+     - 3.6 V
+     - 3.738 V, missed
+     - fast_hot
+     - schematic
+   * - Level shifter delay at VDD 1.08 V and VDDHV 3.6 V (shifter_cross)
+     - 5 ns
+     - 1.64 ns
+     - slow_cold
+     - schematic
+   * - Level shifter swing as a share of VDDHV (shifter_cross_swing)
+     - at least 0.98
+     - 1.00
+     - slow_cold
+     - schematic
+   * - MSB trial settling to 0.25 LSB (dac_settling)
+     - 20 ns
+     - 5.67 ns
+     - slow_hot
+     - schematic
+   * - Lowest comparator input common mode at a latch firing (cm_low)
+     - at least 0.503 V
+     - 0.5062 V
+     - slow_hot
+     - transistors, extracted core
+   * - Highest comparator input common mode at a latch firing (cm_high)
+     - 0.598 V
+     - 0.5937 V
+     - fast_cold
+     - transistors, extracted core
+   * - Bottom-plate excursion beyond the rails (plate_excursion)
+     - 0.1 V
+     - 0.391 V, missed
+     - slow_hot
+     - transistors, extracted core
+
+The drawn comparator core, in its own sign-off configuration:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 22 16 14
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+   * - Decision time on the drawn core alone (decision_time)
+     - 15 ns
+     - 6.68 ns (5.43 ns at slow_cold)
+     - slow_hot, slow_cold
+     - extracted core
+   * - DRC, the kit's KLayout deck
+     - no error
+     - no error
+     - none
+     - drawn core
+   * - LVS against the schematic
+     - match
+     - match
+     - none
+     - drawn core
+   * - Farthest N+ point from a substrate tie (LU.b)
+     - 20 um
+     - 8.99 um over 34 N+ areas, see below
+     - none
+     - drawn core
+   * - Space beside a wide line, Metal1 to Metal5 and TopMetal2
+     - 0.22 to 5 um by class
+     - every class met, see below
+     - none
+     - drawn core
+
+The sign-off command does not take the layout rule figures, because it accepts a command bench's figures
+only where the command reads the netlist, and the script reads the drawn GDS. ``make test`` runs the same
+script with ``--check`` on the drawn core in its stead, which fails on a broken rule (``doc/layout_rules.rst``).
+It reads 8.99 um for LU.b, 0.475 um beside wide Metal2, 1.0 um beside wide Metal5, and every other class at
+the end of its search window.
+
+Every planted fault is caught in the same run. A level shifter's cross-coupled pair drawn too strong
+fails shifter_cross, bit 9 built from 511 units fails dnl, DATA loaded with the last trial bit fails
+logic_bench, and an input-device finger left off its gate line in the layout fails LVS.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise
+is an estimate. The model takes it from a ``.noise`` run of the preamplifier at the same corner, referred
+to the input and multiplied by the square root of 2, because output offset storage subtracts the noise
+sampled at the end of auto-zero, which is uncorrelated with the noise at the decision. At slow_hot the
+estimate is 113.9 uV rms at the input (101.8 uV without the noise of the poly load resistors), so 161 uV
+rms with the factor, against a differential kT/C noise of the top plates of about 38 uV rms at 125 C. The
+SNDR above includes both.
+
+Curves
+------
+
+Offset after auto-zero of every mismatch sample at every corner, extracted core (offset bench, sign-off
+run of commit 7c90561):
+
+.. image:: offset_corners.png
+   :alt: offset after auto-zero against corner
+
+DNL and INL of the linearity bench's tt sample 6, the sample that sets the dnl row (model, sign-off run
+of commit 7c90561):
+
+.. image:: dnl_inl.png
+   :alt: DNL and INL against output code
+
+Output spectrum of the dynamic bench, 4096 points, 2039 cycles of a sine at 497.8 kHz, slow_hot (model,
+sign-off run of commit 7c90561):
+
+.. image:: spectrum.png
+   :alt: output spectrum
+
+Decision time against overdrive at tt and slow_hot, each decision after a full-scale residue of the
+other sign, extracted core (``make overdrive`` on commit 7c90561):
+
+.. image:: decision_overdrive.png
+   :alt: decision time against overdrive
+
+``make plots`` draws these curves from the run folders that you name (``SIGNOFF_RUN``, ``OVERDRIVE_RUN``,
+``CODES`` and ``SPECTRUM``).
+
+Open items
+----------
+
+Two rows are missed, and the sign-off run lists them in ``signoff/pending``. hv_gate_max is described
+under the operating conditions. plate_excursion is 0.39 V at slow_hot: when the sampling switches close,
+plates that still float at REFP follow the top plate above VDD, and at trial edges plates held at REFN
+follow a dip of the top plate below VSS. The codes stay exact at every corner, but the excursion forward
+biases the driver junctions for a few nanoseconds. The whole CI run also takes more CPU time than its
+budget.
+
+Model
+-----
+
+The real-number model for chip simulations is described in ``doc/model.rst``.
