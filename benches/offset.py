@@ -26,7 +26,7 @@ print ic_charge_mv
 
 # Search without auto-zero, then with it, and take the gain from the two trials 1 mV
 # either side of the auto-zeroed trip point, 4 ns before the latch fires
-RAW_AND_ZEROED = """tran 10n 2.42u
+RAW_AND_ZEROED = """tran 10n 2.28u
 let tclk = 71.4e-9
 meas tran trip_raw find v(difference) when v(mark)=0.5 fall=2
 meas tran trip find v(difference) when v(mark)=0.5 fall=3

@@ -13,7 +13,8 @@ module offset_search (
     localparam [14:0] MIDDLE        = 15'h4000;
     localparam [14:0] GAIN_STEP     = 15'd256;
     localparam [4:0]  SETUP         = 5'd4;
-    localparam [4:0]  RAW_TRIALS    = 5'd12;
+    localparam [4:0]  RAW_TRIALS    = 5'd10;
+    localparam [3:0]  RAW_STEP_BIT  = 4'd2;
     localparam [4:0]  ZEROED_TRIALS = 5'd10;
 
     reg        phi_top, phi_az, latch_enable, trial, positive, negative, mark;
@@ -40,11 +41,15 @@ module offset_search (
         gain_trials = !leakage && !single && which == 3'd1;
     endfunction
 
-    // Search the raw trip point over +-16 mV in twelve trials, and the auto-zeroed one over
-    // +-4 mV in ten trials, as many as a conversion has. A trip point beyond the range reads
-    // as the range's end.
+    // Search the raw trip point over +-16 mV in ten trials of four codes' resolution, and the
+    // auto-zeroed one over +-4 mV in ten trials of one code, as many as a conversion has. A trip
+    // point beyond the range reads as the range's end.
     function automatic [4:0] search_trials(input [2:0] which);
         search_trials = zeroed(which) ? ZEROED_TRIALS : RAW_TRIALS;
+    endfunction
+
+    function automatic [3:0] step_bit(input [2:0] which);
+        step_bit = zeroed(which) ? 4'd0 : RAW_STEP_BIT;
     endfunction
 
     // Trials after the four set-up cycles: the search and its gain trials, or the fixed
@@ -74,8 +79,8 @@ module offset_search (
         if (started && latch_enable && !leakage && cycle - SETUP < search_trials(block)) begin
             if (decision)
                 search[bit_index] = 1'b0;
-            if (bit_index == 4'd1) begin
-                search[0] = 1'b1;
+            if (bit_index == step_bit(block) + 4'd1) begin
+                search[step_bit(block)] = 1'b1;
                 result    = bottom + search;
                 $display("offset_search: block %0d result %0d", block, result);
             end else begin
@@ -109,7 +114,7 @@ module offset_search (
             if (leakage)
                 probe_trial(cycle - SETUP);
             else if (cycle == SETUP) begin
-                bit_index = 4'(search_trials(block));
+                bit_index = 4'(search_trials(block)) + step_bit(block);
                 search    = 15'd1 << bit_index;
                 bottom    = MIDDLE - search;
                 code      = MIDDLE;
