@@ -115,22 +115,30 @@ set xtrtol=7
 save clk dec difference mark
 
 * Search the trip point, then run two conversions with 0.5 mV of overdrive
-tran 10n 4.6u
+tran 10n 3.9u
 let tclk = 71.4e-9
-meas tran trip find v(difference) when v(mark)=0.5 rise=1
-meas tran overdrive_high when v(mark)=0.5 rise=1
-meas tran overdrive_low when v(mark)=0.5 rise=2
-let trip_mv = (trip-0.5e-3)*1000
-
-* Read each decision 0.2 cycles after the rising edge that ends its trial, where the
-* StrongARM is in reset and the set-reset latch alone holds the decision
-let read_high = overdrive_high + 1.2*tclk
-let read_low = overdrive_low + 1.2*tclk
-echo "$&overdrive_high $&read_high high" > decision_times.txt
-echo "$&overdrive_low $&read_low low" >> decision_times.txt
 
 * Write the latch clock and the set-reset output; tools/decision.py takes each delay
 * from the falling clock edge to the output at VDD/2, or 1000 ns for a missing or wrong one.
 wrdata decision.txt v(clk) v(dec)
-print trip_mv
+
+* Mark the times file when the search ended at the end of its window, because it then
+* runs no overdrive trial, and tools/decision.py refuses such a file.
+if vecmax(v(mark)) < 0.5
+  echo "decision: the trip search ended at the end of its window, no overdrive trial"
+  echo "window_end" > decision_times.txt
+else
+  meas tran trip find v(difference) when v(mark)=0.5 rise=1
+  meas tran overdrive_high when v(mark)=0.5 rise=1
+  meas tran overdrive_low when v(mark)=0.5 rise=2
+  let trip_mv = (trip-0.5e-3)*1000
+
+* Read each decision 0.2 cycles after the rising edge that ends its trial, where the
+* StrongARM is in reset and the set-reset latch alone holds the decision
+  let read_high = overdrive_high + 1.2*tclk
+  let read_low = overdrive_low + 1.2*tclk
+  echo "$&overdrive_high $&read_high high" > decision_times.txt
+  echo "$&overdrive_low $&read_low low" >> decision_times.txt
+  print trip_mv
+end
 .endc

@@ -21,6 +21,7 @@ MIDDLE_CODE = 16384
 SEARCH_IMAGE = "$ROOT/build/benches/trip_search.vvp"
 SWEEP_IMAGE = ROOT / "build" / "benches" / "overdrive_search.vvp"
 RESULT = re.compile(r"^trip_search: result (\d+)\s*$", re.MULTILINE)
+WINDOW_END = re.compile(r"^trip_search: result \d+ at the end of the window\s*$", re.MULTILINE)
 OVERDRIVE = re.compile(r"^trip_search: overdrive (\d+)\s*$", re.MULTILINE)
 FAILURE = re.compile(r"(?im)^(error|.*failed!)|aborted|timestep too small")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE | re.MULTILINE)
@@ -34,7 +35,7 @@ set num_threads=1
 set xtrtol=7
 save clk dec difference mark
 
-tran 10n 11.6u
+tran 10n 10.9u
 wrdata overdrive_waves.txt v(clk) v(dec) v(difference) v(mark)
 .endc
 .end
@@ -72,6 +73,8 @@ def deck(header, netlist):
 def delays(log_text, time_s, clock_v, output_v, difference_v, mark_v, vdd):
     """[(overdrive mV, delay ns)] for each overdrive trial, in run order, from the search's log lines
     and the waveforms. The overdrive is the input difference in the trial less the trip point."""
+    if WINDOW_END.search(log_text):
+        raise ValueError("the trip search ended at the end of its window, so the trip point may lie beyond it")
     results = RESULT.findall(log_text)
     if len(results) != 1:
         raise ValueError(f"{len(results)} 'trip_search: result' lines, not one")

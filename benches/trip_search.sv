@@ -12,7 +12,7 @@ module trip_search #(
 
     localparam [14:0] MIDDLE    = 15'h4000;
     localparam [14:0] OVERDRIVE = 15'd128;
-    localparam [3:0]  TRIALS    = 4'd10;
+    localparam [3:0]  TRIALS    = 4'd8;
     localparam [3:0]  STEPS     = SWEEP ? 4'd8 : 4'd1;
 
     localparam [1:0] SEARCH  = 2'd0;
@@ -56,8 +56,8 @@ module trip_search #(
 
     initial begin
         {clock, phi_top, phi_az, phi_s, latch_enable, trial, positive, negative, mark} = 9'b0;
-        // Search +-4 mV in ten decisions, because the auto-zeroed trip point lies within a
-        // few millivolts; one beyond the range ends the search at the range's end.
+        // Search +-1 mV in eight decisions, because the auto-zeroed trip point of the core
+        // lies within a few tenths of a millivolt
         bit_index = TRIALS;
         search    = 15'd1 << TRIALS;
         bottom    = MIDDLE - search;
@@ -105,10 +105,18 @@ module trip_search #(
             if (bit_index == 4'd1) begin
                 search[0] = 1'b1;
                 result    = bottom + search;
-                $display("trip_search: result %0d", result);
-                stage = FINAL_A;
-                code  = result + overdrive(step);
-                $display("trip_search: overdrive %0d", overdrive(step));
+
+                // Run no final conversion when every decision had the same sign, because the
+                // trip point may then lie beyond the window and the overdrive would be wrong
+                if (search == 15'd1 || search == (15'd2 << TRIALS) - 15'd1) begin
+                    $display("trip_search: result %0d at the end of the window", result);
+                    stage = IDLE;
+                end else begin
+                    $display("trip_search: result %0d", result);
+                    stage = FINAL_A;
+                    code  = result + overdrive(step);
+                    $display("trip_search: overdrive %0d", overdrive(step));
+                end
             end else begin
                 bit_index = bit_index - 4'd1;
                 search[bit_index] = 1'b1;

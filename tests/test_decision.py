@@ -105,3 +105,14 @@ def test_waveform_file_needs_clock_and_output(tmp_path):
     times.write_text("0 1e-9 high\n")
     with pytest.raises(ValueError):
         decision.main(["decision.py", str(path), str(times), "1.2"])
+
+
+def test_search_at_the_window_end_gives_no_figure(tmp_path, capsys):
+    time, clock, output = waveforms(10, 14, True)
+    path = tmp_path / "decision.txt"
+    numpy.savetxt(path, numpy.column_stack((time, clock, time, output)))
+    times = tmp_path / "decision_times.txt"
+    times.write_text("window_end\n")
+    with pytest.raises(ValueError, match="end of its window"):
+        decision.main(["decision.py", str(path), str(times), "1.2"])
+    assert "delay_ns" not in capsys.readouterr().out

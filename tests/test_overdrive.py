@@ -77,6 +77,13 @@ def test_input_off_the_search_code_fails():
         overdrive.delays(log.replace(f"result {RESULT}", "result"), time, clock, output, difference, mark, VDD)
 
 
+def test_search_at_the_window_end_fails():
+    log, time, clock, output, difference, mark = sweep([26], [5.0, 5.0])
+    log = log.replace(f"result {RESULT}", f"result {RESULT} at the end of the window")
+    with pytest.raises(ValueError, match="end of its window"):
+        overdrive.delays(log, time, clock, output, difference, mark, VDD)
+
+
 def test_circuit_takes_cells_and_supplies_from_signoff():
     text = (ROOT / "benches" / "decision.sp").read_text()
     circuit = overdrive.circuit(text, {"vdd", "vddhv"})

@@ -8,6 +8,7 @@ import numpy
 import wrdata
 
 NO_DECISION_NS = 1000.0
+WINDOW_END = "window_end"
 
 
 def crossings(time_s, volts, level, rising):
@@ -48,13 +49,19 @@ def delay_ns(time_s, clock_v, output_v, vdd, fire_after_s, read_at_s, want_high)
 
 
 def read_cases(path):
-    """Lines of 'FIRE_AFTER_S READ_AT_S high|low', one a decision, as the decision deck writes them."""
+    """Lines of 'FIRE_AFTER_S READ_AT_S high|low', one a decision, as the decision deck writes them.
+
+    The deck writes 'window_end' instead when its trip search ended at the end of its window.
+    """
     cases = []
     with open(path) as handle:
         for line in handle:
             if not line.strip():
                 continue
             fields = line.split()
+            if fields == [WINDOW_END]:
+                raise ValueError(f"{path}: the trip search ended at the end of its window, so the trip point "
+                                 "may lie beyond it and no overdrive trial ran")
             if len(fields) != 3 or fields[2].lower() not in ("high", "low"):
                 raise ValueError(f"{path}: garbled decision line {line.strip()!r}")
             cases.append((float(fields[0]), float(fields[1]), fields[2].lower() == "high"))
