@@ -140,11 +140,12 @@ Decision bench search
 ---------------------
 The decision bench searched the trip point over +-64 mV in 14 decisions, each with its own auto-zero
 and sampling, which took 190 s of CPU a corner on the schematic and 352 s on the extracted core
-(slow_hot). It now searches +-4 mV in ten decisions. The first run of the narrower search read a trip
+(slow_hot). It then searched +-4 mV in ten decisions. The first run of the narrower search read a trip
 point of 2.0 mV and then a wrong decision at 1.5 mV (extracted core, slow_hot), because its first
 decisions, now close to the trip point, ran while VCM was still recovering from the first closing of the
 clamps onto top plates that started at an arbitrary operating point. The top plates now start at VCM,
-as in the offset bench, and the run reads 0.04 mV and 6.69 ns in 225 s.
+as in the offset bench, and the run read 0.04 mV and 6.69 ns in 225 s. The CI budget note has the
+present search.
 
 SAR control
 -----------
@@ -227,6 +228,19 @@ Third, the offset bench was run at reltol 3e-4, which took 13 to 23 % off a samp
 What remains is device evaluation. The extracted comparator holds 105 transistors against the schematic's
 58, because each finger and dummy of the drawn core is a device of its own, and it made the conversion
 bench 23 % slower. The run therefore stays above its budget, and ``signoff/pending`` lists it.
+
+The decision bench now searches the trip point over +-1 mV in eight decisions instead of +-4 mV in ten,
+with the same step of 7.8 uV and the same five cycles a decision, and its transient ends at 3.9 us
+instead of 4.6 us. A search whose decisions all have one sign may have a trip point beyond the window,
+so it runs no final conversion, the deck writes a times file that ``tools/decision.py`` refuses, and the
+row gets no figure, as a run at slow_hot with a window of two decisions showed. Before the change
+(commit db2d4f3) and after it, slow_hot found the same trip point of 0.043 mV and read 6.686 ns and then
+6.682 ns, and slow_cold found -0.004 mV and read 5.435 ns both times (decision bench of
+``signoff/eggzero.toml``, extracted core). A run's time points fell by 15 %, from 13,573 to 11,480 at
+slow_hot and from 14,615 to 12,355 at slow_cold. Its CPU time fell from 304 s to 223 s at slow_hot and
+from 286 s to 261 s at slow_cold, on a shared machine whose load varied between runs, so the time points
+are the steadier measure of the saving, about 45 s a run and 180 s over the four runs in CI. Through
+``signoff/comparator.toml`` slow_hot found the same trip point and read 6.682 ns in 286 s.
 
 Ideal quantizer SNDR
 --------------------
