@@ -69,7 +69,7 @@ def reset_levels():
     return levels
 
 
-def deck(inputs, reset_ns, first_start_ns, stop_ns):
+def deck(inputs, reset_ns, first_start_ns, stop_ns, klu=True):
     vinp, vinn = input_sources(inputs, first_start_ns)
     nodes = " ".join(LOGIC_OUTPUTS)
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
@@ -86,7 +86,7 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns):
 * 1e-4 costs 2.5 times the run time. Trapezoidal integration takes a fifth less time than gear
 * here with the same codes and common modes at all five corners; a looser chgtol stopped
 * runs with a too-small time step.
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3{' klu' if klu else ''}
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {{vdd}}
@@ -183,19 +183,27 @@ def main():
     # Two synchroniser edges after the release, the third edge starts cycle 0.
     first_start_ns = (math.ceil(reset_ns / PERIOD_NS) + 2) * PERIOD_NS
     stop_ns = first_start_ns + len(inputs) * CYCLES * PERIOD_NS + PERIOD_NS
-    (folder / "conversion.sp").write_text(deck(inputs, reset_ns, first_start_ns, stop_ns))
     print(f"conversion: {len(inputs)} inputs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {stop_ns / 1000:.1f} us", flush=True)
 
-    log = folder / "ngspice.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", "conversion.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    # Repeat a run that stopped with a too-small time step once with ngspice's default solver,
+    # because KLU takes about a quarter off the run time but stops now and then (at 1.04 us at
+    # fast_hot), and the solver changes no element of the circuit
+    for klu in (True, False):
+        name = "conversion" if klu else "conversion_sparse"
+        (folder / f"{name}.sp").write_text(deck(inputs, reset_ns, first_start_ns, stop_ns, klu))
+        log = folder / f"{name}.log"
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        if not (klu and "timestep too small" in text.lower()):
+            break
+        print("conversion: stopped with a too-small time step under KLU, repeating with the default solver", flush=True)
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|aborted|Timestep too small", text):
         sys.exit(f"conversion: ngspice failed (exit {done.returncode}); see {log}")
 
     found = codes.read_codes("\n".join(re.findall(r"code = \S+", text)))
     if len(found) < len(inputs):
-        sys.exit(f"conversion: {len(found)} codes for {len(inputs)} inputs; see {folder}/ngspice.log")
+        sys.exit(f"conversion: {len(found)} codes for {len(inputs)} inputs; see {log}")
     found = found[:len(inputs)]
     for (differential, input_common_mode, kind), code in zip(inputs, found):
         print(f"conversion: vin {differential * 1000:+9.3f} mV  cm {input_common_mode:.2f} V  {kind:5s}  "
