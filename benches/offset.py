@@ -26,7 +26,7 @@ print ic_charge_mv
 
 # Search without auto-zero, then with it, and take the gain from the two trials 1 mV
 # either side of the auto-zeroed trip point, 4 ns before the latch fires
-RAW_AND_ZEROED = """tran 10n 2.28u
+RAW_AND_ZEROED = """tran 10n 2.23u
 let tclk = 71.4e-9
 meas tran trip_raw find v(difference) when v(mark)=0.5 fall=2
 meas tran trip find v(difference) when v(mark)=0.5 fall=3
@@ -49,7 +49,7 @@ print vos_raw_mv vos_mv preamp_gain trial_cm
 
 # Search once with auto-zero, reading the common mode in the last trial, as a conversion runs
 # its trials after one auto-zero
-ZEROED = """tran 10n 1.12u
+ZEROED = """tran 10n 1.08u
 let tclk = 71.4e-9
 meas tran trip find v(difference) when v(mark)=0.5 fall=2
 meas tran zeroed_start when v(mark)=0.5 rise=1
