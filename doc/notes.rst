@@ -242,6 +242,20 @@ from 286 s to 261 s at slow_cold, on a shared machine whose load varied between 
 are the steadier measure of the saving, about 45 s a run and 180 s over the four runs in CI. Through
 ``signoff/comparator.toml`` slow_hot found the same trip point and read 6.682 ns in 286 s.
 
+KLU takes about a quarter off the conversion bench. Full runs by hand on the cells of the sign-off run
+of commit 7c90561, with trapezoidal integration at reltol 1e-3 as before, took 774 s at tt, 657 s at
+slow_hot, 733 s at slow_cold and 828 s at fast_cold against 862 to 1,077 s, with every code and the
+common modes as before. At fast_hot the run stopped with a too-small time step at 1.04 us, as the latch
+fired for bit 3, and raising the iteration limit itl4 to 20 or 50 stopped it at the same instant. The
+bench therefore runs under KLU and repeats a run that stops that way once with ngspice's default
+solver, which at fast_hot costs the 37 s of the stopped run. KLU stopped the power and decision decks
+at 0.5 us and at 10 ps under gear at reltol 1e-4. The power deck instead takes trapezoidal integration
+at reltol 1e-3 with KLU, which ran at tt in 466 s against 945 s and read 102.4 uW against 100.4 uW.
+The offset bench's raw search now takes ten trials of four codes over the same +-16 mV instead of twelve
+of one code, and each transient ends a few nanoseconds after its last mark, which takes 0.19 us of
+3.54 us off a sample. At tt sample 1 the raw offset moved from -1.418 to -1.422 mV, within the new step
+of 15.6 uV, and every other figure stayed the same.
+
 Ideal quantizer SNDR
 --------------------
 An ideal floor(Vin/LSB + 512) quantizer of a full-scale coherent sine reads 61.90 dB, not 61.96 dB, in
