@@ -252,7 +252,7 @@ solver, which at fast_hot costs the 37 s of the stopped run. KLU stopped the pow
 at 0.5 us and at 10 ps under gear at reltol 1e-4. The power deck instead takes trapezoidal integration
 at reltol 1e-3 with KLU, which ran at tt in 466 s against 945 s and read 102.4 uW against 100.4 uW.
 The offset bench's raw search now takes ten trials of four codes over the same +-16 mV instead of twelve
-of one code, and each transient ends a few nanoseconds after its last mark, which takes 0.19 us of
+of one code, and each transient ends a few nanoseconds after its last mark, which takes 0.23 us of
 3.54 us off a sample. At tt sample 1 the raw offset moved from -1.418 to -1.422 mV, within the new step
 of 15.6 uV, and every other figure stayed the same.
 
