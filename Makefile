@@ -4,11 +4,11 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates layout plot plots overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
+.PHONY: all build cells logic gates layout model plot plots overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
 
 all: build
 
-build: cells logic gates layout
+build: cells logic gates layout model
 
 # regenerate typed-out netlists and compare with the committed copies
 cells: $(BUILD)/cells/cdac.spice $(BUILD)/cells/dac_driver.spice $(BUILD)/cells/eggzero.spice
@@ -46,6 +46,12 @@ $(BUILD)/logic/sar_control_gates.v: rtl/sar_control.sv flow/synth.tcl
 
 $(BUILD)/logic/sar_control_gates.spice: $(BUILD)/logic/sar_control_gates.v tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py --netlist $< --output $@
+
+# real-number model in Verilator for the linearity bench
+model: $(BUILD)/model/verilator/Veggzero_bench
+
+$(BUILD)/model/verilator/Veggzero_bench: rtl/sar_control.sv model/eggzero_model.sv model/eggzero_bench.sv tools/model.py
+	$(PYTHON) tools/model.py --compile --simulator verilator --work $(BUILD)/model
 
 # comparator core layout and its picture
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

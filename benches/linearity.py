@@ -49,8 +49,11 @@ def main():
     # Verilator, because Icarus takes about 2 ms a conversion and the ramp has 33,000.
     inputs = ramp_inputs()
     (folder / "ramp.txt").write_text("".join(f"{vinp!r} {vinn!r}\n" for vinp, vinn in inputs))
+    # Run the image that make build compiled, because compiling takes 12 CPU s a sample
     try:
-        model.run_model(folder / "model.params", folder / "ramp.txt", folder / "codes.txt", folder / "model", "verilator")
+        (folder / "model").mkdir(exist_ok=True)
+        run = model.prebuilt(ROOT / "build" / "model", "verilator")
+        model.convert(run, folder / "model.params", folder / "ramp.txt", folder / "codes.txt", folder / "model")
     except (OSError, model.ModelError) as error:
         sys.exit(f"linearity: {error}")
 

@@ -110,7 +110,10 @@ choice, converts one input a line and writes one code a line::
 
 The inputs file holds ``vinp vinn`` in volts on each line. The bench applies each input at cycle 0 of its
 own conversion. The command fails on a compile or run error and on a missing code. Benches import
-``run_model`` from the same file, which does the same job and returns the codes.
+``run_model`` from the same file, which does the same job and returns the codes. ``--compile`` only
+compiles the model in the work folder. ``make build`` compiles it for Verilator in ``build/model``, and
+the linearity bench runs that image for each of its ten samples through ``prebuilt`` and ``convert``
+instead of compiling it ten times.
 
 Tests
 -----

@@ -188,3 +188,18 @@ def test_command_line_fails_without_parameters(tmp_path):
     assert done.returncode != 0
     assert "no parameter file" in done.stderr
     assert not (tmp_path / "codes.txt").exists()
+
+
+def test_missing_prebuilt_image_fails(tmp_path):
+    for simulator in ("verilator", "icarus"):
+        with pytest.raises(model.ModelError, match="run make build"):
+            model.prebuilt(tmp_path, simulator)
+    with pytest.raises(model.ModelError, match="unknown simulator"):
+        model.prebuilt(tmp_path, "nosim")
+
+
+def test_command_line_needs_inputs_unless_compiling(tmp_path):
+    done = subprocess.run([sys.executable, str(Path(model.__file__)), "--work", str(tmp_path / "work")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "are needed unless --compile" in done.stderr

@@ -105,6 +105,17 @@ def convert(run, params, inputs, output, work):
     return results
 
 
+def prebuilt(work, simulator):
+    """The command that runs a model compiled by make build in work; a missing image is a ModelError."""
+    work = Path(work).resolve()
+    if simulator not in SIMULATORS:
+        raise ModelError(f"unknown simulator {simulator!r}, want one of {', '.join(SIMULATORS)}")
+    image = work / "verilator" / f"V{TOP}" if simulator == "verilator" else work / f"{TOP}.vvp"
+    if not image.is_file():
+        raise ModelError(f"{image} is missing; run make build")
+    return [str(image)] if simulator == "verilator" else ["vvp", "-n", str(image)]
+
+
 def run_model(params, inputs, output, work, simulator="icarus"):
     """Compiles the model in work, converts every input of the inputs file, writes one code a line to output and returns the codes."""
     work = Path(work).resolve()
@@ -119,13 +130,21 @@ def run_model(params, inputs, output, work, simulator="icarus"):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="Convert inputs on the real-number model.")
-    parser.add_argument("--params", required=True, help="parameter file")
-    parser.add_argument("--inputs", required=True, help="one conversion a line: vinp vinn in volts")
-    parser.add_argument("--output", required=True, help="one code a line")
+    parser.add_argument("--params", help="parameter file")
+    parser.add_argument("--inputs", help="one conversion a line: vinp vinn in volts")
+    parser.add_argument("--output", help="one code a line")
     parser.add_argument("--work", required=True, help="folder for the compiled model and its logs")
     parser.add_argument("--simulator", choices=SIMULATORS, default="icarus")
+    parser.add_argument("--compile", action="store_true", help="only compile the model in the work folder")
     options = parser.parse_args(argv)
     try:
+        if options.compile:
+            Path(options.work).mkdir(parents=True, exist_ok=True)
+            print(f"model: compiling for {options.simulator} in {options.work}", flush=True)
+            compile_model(Path(options.work).resolve(), options.simulator)
+            return
+        if not (options.params and options.inputs and options.output):
+            parser.error("--params, --inputs and --output are needed unless --compile is given")
         run_model(options.params, options.inputs, options.output, options.work, options.simulator)
     except (ModelError, OSError) as error:
         sys.exit(f"model: {error}")
