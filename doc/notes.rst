@@ -255,6 +255,12 @@ The offset bench's raw search now takes ten trials of four codes over the same +
 of one code, and each transient ends a few nanoseconds after its last mark, which takes 0.23 us of
 3.54 us off a sample. At tt sample 1 the raw offset moved from -1.418 to -1.422 mV, within the new step
 of 15.6 uV, and every other figure stayed the same.
+Trapezoidal integration in the decision deck, at reltol 1e-4 as before, took 177 s against 223 s at
+slow_hot and 192 s against 261 s at slow_cold, found the same trip points, and read 6.783 ns against
+6.682 ns and 5.489 ns against 5.435 ns, so the deck now uses it and the figure errs on the long side. The
+linearity bench compiled the Verilator model in each of its ten samples, 12 CPU s each; it now runs the
+image that ``make build`` compiles once, and its ten samples took 26 CPU s against 151 s with the same
+figures.
 
 Ideal quantizer SNDR
 --------------------
