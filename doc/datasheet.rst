@@ -467,7 +467,7 @@ sign-off run of commit 7c90561):
    :alt: output spectrum
 
 Decision time against overdrive at tt and slow_hot, each decision after a full-scale residue of the
-other sign, extracted core (``make overdrive`` on commit 7c90561):
+other sign, extracted core (``make overdrive`` on commit 843da6d):
 
 .. image:: decision_overdrive.png
    :alt: decision time against overdrive
