@@ -5,8 +5,10 @@ The sign-off corners pair slow devices with slow passives, a low supply and eith
 devices with fast passives and a high supply. The specification's ranges also allow the crossings below.
 Each block's shortest bench was run once at each of them with ``make crossings``, which runs
 ``benches/crossings.toml`` on the schematics (2026-12-24). The sampler, level shifter, DAC driver and
-decision benches ran at commit 46e9938. The offset and leakage benches ran again at commit acf7c7b, after
-the offset bench was mended (see the design notes), with 20 mismatch samples a crossing for the offset. Slow and cold (ss, 1.08 V, -40 C) is the sign-off corner slow_cold,
+decision benches ran at commit 46e9938. The offset and leakage benches ran again at commit 843da6d with
+``signoff sim benches/crossings.toml offset leakage``, 20 mismatch samples a crossing for the offset,
+after the offset bench was mended to take VDDHV from the corner (before, it held 3.3 V at every
+crossing, see the design notes). Slow and cold (ss, 1.08 V, -40 C) is the sign-off corner slow_cold,
 so its figures are those of the sign-off run, and the level shifter at VDD 1.08 V with VDDHV 3.6 V at
 slow_cold is the project row ``shifter_cross``.
 
@@ -100,16 +102,16 @@ slow_cold is the project row ``shifter_cross``.
    * - comparator
      - offset
      - offset_az (0.60 V input common mode, low trial common mode), mean and 3 sigma within 1.9 mV
-     - -0.56 to 0.76
-     - -0.48 to 0.65
-     - -0.64 to 0.82
+     - -0.57 to 0.77
+     - -0.49 to 0.66
+     - -0.63 to 0.81
      - yes
    * - comparator
      - offset
      - offset_az_high_cm (0.50 V input common mode, high trial common mode), within 1.9 mV
-     - -0.58 to 0.78
-     - -0.50 to 0.67
-     - -0.66 to 0.84
+     - -0.59 to 0.79
+     - -0.51 to 0.68
+     - -0.65 to 0.84
      - yes
    * - comparator
      - offset
@@ -138,9 +140,8 @@ sign-off run. hv_gate_max is the 50 ps Miller overshoot of the level shifter at 
 reads the same 3.74 V as at fast_hot. trip_shift grows from 0.10 mV at fast_hot to 0.14 to 0.17 mV at the hot
 crossings with fast MOS, because the leakage of the floating latch inputs and top plates follows the
 MOS corner and the temperature, while the slower passives do not reduce it. Both rows stay open in
-``signoff/pending`` with these figures. In one of the 20 offset samples at fast_hot_low the gear method stopped with a too-small time step
-at a latch decision, and the bench repeated that run with the trapezoidal method, as it does for any
-run. The trial common mode that the offset searches saw was 0.503 to 0.505 V and 0.598 to 0.601 V at
+``signoff/pending`` with these figures. In the run of commit 843da6d no offset run stopped, and none was
+repeated with the trapezoidal method. The trial common mode that the offset searches saw was 0.503 to 0.505 V and 0.598 to 0.601 V at
 every crossing. The lowest preamplifier gain, 13.7 at slow_passives_fast, is the
 crossing closest to its limit, because fast rppd lowers the load resistors while slow MOS lowers the
 transconductance.
