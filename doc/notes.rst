@@ -176,9 +176,16 @@ risen further. The charging plates lift the top plate, which its clamp holds bac
 constant, and the floating plates follow it. At an input of 1.05 V on one side (0.60 V common mode, 0.9
 of full scale) the bit 5 plate reached 1.43 V at tt and slow_cold and 1.47 V at slow_hot, 0.23, 0.35 and
 0.39 V above VDD (conversion bench). The logic cannot avoid it, because the drivers must be off while
-PHI_S closes. It is not mended yet. A stiffer top-plate clamp at the start of tracking, or a slower rise
-of the sampling-switch gates (tracking has 107 ns for a 3 ns time constant), would keep the top plate
-still while the low plates charge.
+PHI_S closes. It is not mended yet.
+
+Attempts on branch plates, on a short copy of the conversion deck with four conversions in a row (+0.9 FS
+at 0.50 V, -0.9 FS at 0.60 V, -0.64 FS and +0.39 FS at 0.50 V, about 200 CPU s a corner), where the
+design reads 0.390 V at slow_hot: the sampling-switch gates rising through 20, 30, 60 and 90 kOhm of
+rppd read 0.123, 0.105, 0.079 and 0.078 V, so a slower edge stops helping. Near mid-scale at 0.60 V
+common mode about half of the plates of each side sit at REFN, both sides charge early together, and
+their charge, about 3.6 pC, lifts VCM, so the full conversion bench with 60 kOhm still reads 0.141 V at
+slow_hot. Mending that needs a VCM that holds against the charge, a larger capacitor or a buffer, which
+also changes the offset bench's input network and was not tried.
 
 Bottom plates below VSS in the trials
 -------------------------------------
@@ -189,8 +196,19 @@ lower, and the plates that their smaller drivers hold on REFN follow it down to 
 to -0.17 V at the fast corners (conversion bench). Halving the NMOS widths of bits 9 to 5 removed the
 dip at fast_hot (no plate lower than -0.04 V in the first conversion), but at slow_cold the set plate
 then rose first and pushed the falling bit 8 plate to 0.33 V above VDD, so that change was not kept.
-The two halves of each driver must move at the same speed at every corner, for example with the NMOS
-gates driven from REFP instead of VDD. It is not mended yet.
+The two halves of each driver must move at the same speed at every corner. It is not mended in the
+design yet.
+
+Attempts on branch plates, with the same four conversions: each NMOS gate driven by a second inverter
+from REFP read 0.027 V at fast_hot but 0.186 V at slow_hot, the NMOS widths then set to the PMOS widths
+over 1.48 (their current ratio at equal 1.05 V gate drive) read 0.106 V at slow_hot, a gated inverter
+read the same 0.106 V, and bit 8 at two thirds of bit 9 with bits 7 to 4 a little over half of the next
+read 0.063 V at slow_hot, 0.054 V at slow_cold and 0.045 V at fast_hot. With both changes the full
+conversion bench reads 0.046 V at fast_hot and 0.141 V at slow_hot, against 0.161 and 0.391 V, every
+code exact, and the MSB settles in 7.1 ns instead of 5.7 ns. The branch is not merged yet, because the
+driver grows from 84 to 124 transistors and the conversion at fast_hot then stopped under KLU at 11.1 us
+instead of 1.04 us, so that corner would take about 1,600 CPU s with its repeat and the CI run would
+pass its 10,000 s budget.
 
 Conversion bench run time
 -------------------------
