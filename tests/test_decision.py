@@ -61,11 +61,16 @@ def test_bad_input_fails():
         decision.delay_ns(time, clock, bad, VDD, 0, 35e-9, True)
 
 
-def test_command_line_takes_the_worst_case(tmp_path, capsys):
+def waveform_files(tmp_path):
+    """A decision waveform file of one high decision and the path for its times file."""
     time, clock, output = waveforms(10, 14, True)
     path = tmp_path / "decision.txt"
     numpy.savetxt(path, numpy.column_stack((time, clock, time, output)))
-    times = tmp_path / "decision_times.txt"
+    return path, tmp_path / "decision_times.txt"
+
+
+def test_command_line_takes_the_worst_case(tmp_path, capsys):
+    path, times = waveform_files(tmp_path)
     times.write_text("0 35e-9 high\n0 35e-9 low\n")
     decision.main(["decision.py", str(path), str(times), "1.2"])
     assert capsys.readouterr().out.strip().endswith("delay_ns = 1000")
@@ -108,10 +113,7 @@ def test_waveform_file_needs_clock_and_output(tmp_path):
 
 
 def test_search_at_the_window_end_gives_no_figure(tmp_path, capsys):
-    time, clock, output = waveforms(10, 14, True)
-    path = tmp_path / "decision.txt"
-    numpy.savetxt(path, numpy.column_stack((time, clock, time, output)))
-    times = tmp_path / "decision_times.txt"
+    path, times = waveform_files(tmp_path)
     times.write_text("window_end\n")
     with pytest.raises(ValueError, match="end of its window"):
         decision.main(["decision.py", str(path), str(times), "1.2"])
