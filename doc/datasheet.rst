@@ -102,7 +102,7 @@ Operating conditions
 At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
 source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
 part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
-3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 7c90561), against the project's 3.6 V
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit ee3d86a), against the project's 3.6 V
 limit, which stays open in ``signoff/pending``.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
@@ -205,7 +205,7 @@ drivers reach the reset code.
 Performance
 -----------
 
-The figures below are from the sign-off run of commit 7c90561: ``.ci/run`` in a clean clone with an empty
+The figures below are from the sign-off run of commit ee3d86a: ``.ci/run`` in a clean clone with an empty
 HOME, which runs ``make test``. A limit is a maximum of the magnitude unless it says "at least". A
 corner named in the table is the worst one of those that the row covers. "Extracted core" means that
 the bench ran the comparator's extracted netlist, "schematic" that it ran no comparator, and "model"
@@ -231,7 +231,7 @@ The rows of the specification:
      - extracted core
    * - Offset without auto-zero, mean and 3 sigma (offset_raw, printed)
      - none
-     - -3.05 mV (from -3.74 to 3.94 mV)
+     - -3.03 mV (from -3.74 to 3.95 mV)
      - every corner, 20 samples each
      - extracted core
    * - Offset drift from -40 to 125 C (drift, stretch)
@@ -251,7 +251,7 @@ The rows of the specification:
      - transistors, extracted core
    * - Decision time, 0.5 mV beyond the trip point after a full-scale residue (decision_time)
      - 15 ns
-     - 6.69 ns (5.44 ns at slow_cold)
+     - 6.78 ns (5.49 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DNL, capacitor weights from ten DAC mismatch runs (dnl)
@@ -271,7 +271,7 @@ The rows of the specification:
      - model
    * - Power at 1 MS/s, every pin (power)
      - 400 uW
-     - 100.4 uW
+     - 102.4 uW
      - tt, 1.2 V, 3.3 V, 27 C
      - transistors, gate-level logic
    * - Model against transistor codes, the DC inputs (model_agreement)
@@ -400,7 +400,7 @@ The drawn comparator core, in its own sign-off configuration:
      - Source
    * - Decision time on the drawn core alone (decision_time)
      - 15 ns
-     - 6.68 ns (5.43 ns at slow_cold)
+     - 6.79 ns (5.49 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DRC, the kit's KLayout deck
@@ -449,19 +449,19 @@ Curves
 ------
 
 Offset after auto-zero of every mismatch sample at every corner, extracted core (offset bench, sign-off
-run of commit 7c90561):
+run of commit ee3d86a):
 
 .. image:: offset_corners.png
    :alt: offset after auto-zero against corner
 
 DNL and INL of the linearity bench's tt sample 6, the sample that sets the dnl row (model, sign-off run
-of commit 7c90561):
+of commit ee3d86a):
 
 .. image:: dnl_inl.png
    :alt: DNL and INL against output code
 
 Output spectrum of the dynamic bench, 4096 points, 2039 cycles of a sine at 497.8 kHz, slow_hot (model,
-sign-off run of commit 7c90561):
+sign-off run of commit ee3d86a):
 
 .. image:: spectrum.png
    :alt: output spectrum
@@ -482,8 +482,7 @@ Two rows are missed, and the sign-off run lists them in ``signoff/pending``. hv_
 under the operating conditions. plate_excursion is 0.39 V at slow_hot: when the sampling switches close,
 plates that still float at REFP follow the top plate above VDD, and at trial edges plates held at REFN
 follow a dip of the top plate below VSS. The codes stay exact at every corner, but the excursion forward
-biases the driver junctions for a few nanoseconds. The whole CI run also takes more CPU time than its
-budget.
+biases the driver junctions for a few nanoseconds.
 
 Model
 -----

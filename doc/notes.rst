@@ -245,7 +245,7 @@ Third, the offset bench was run at reltol 3e-4, which took 13 to 23 % off a samp
 8 uV at tt and fast_hot sample 3, but lost the trip point of fast_hot sample 7, so the bench keeps 1e-4.
 What remains is device evaluation. The extracted comparator holds 105 transistors against the schematic's
 58, because each finger and dummy of the drawn core is a device of its own, and it made the conversion
-bench 23 % slower. The run therefore stays above its budget, and ``signoff/pending`` lists it.
+bench 23 % slower. The changes below brought the run under its budget.
 
 The decision bench now searches the trip point over +-1 mV in eight decisions instead of +-4 mV in ten,
 with the same step of 7.8 uV and the same five cycles a decision, and its transient ends at 3.9 us
@@ -279,6 +279,10 @@ slow_hot and 192 s against 261 s at slow_cold, found the same trip points, and r
 linearity bench compiled the Verilator model in each of its ten samples, 12 CPU s each; it now runs the
 image that ``make build`` compiles once, and its ten samples took 26 CPU s against 151 s with the same
 figures.
+With all of these the sign-off run of commit ee3d86a took 8,907 CPU seconds against 11,629 s at commit
+7c90561, and 30 minutes on 8 cores. Every figure is as at 7c90561 except decision_time (6.783 ns against
+6.686 ns, from the integration method), power (102.42 uW against 100.36 uW, likewise) and offset_raw
+(-3.03 mV against -3.05 mV at tt, from the coarser raw search step).
 
 Ideal quantizer SNDR
 --------------------

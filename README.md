@@ -21,46 +21,45 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ## Results
 
-Figures from `.ci/run` on clean clones with an empty HOME. The offset rows are from the sign-off run of
-commit 7c90561 (exit 0, both configurations SIGNOFF OPEN), the first with the offset rig taking VDDHV
-from the corner. The other rows are from the run of commit f701563, which failed only on the offset rows
-after a level shifter change that 7c90561 no longer has (design notes). The comparator core is drawn,
-and every bench that holds it simulates its extracted netlist with wiring capacitance; the sampler,
-clamps, DAC and drivers are schematics with estimated wire loads. `signoff/pending` lists every row that
-is not met, with its reason.
+Figures from the sign-off run of commit ee3d86a: `.ci/run` on a clean clone with an empty HOME, exit 0,
+both configurations SIGNOFF OPEN. The comparator core is drawn, and every bench that holds it simulates
+its extracted netlist with wiring capacitance; the sampler, clamps, DAC and drivers are schematics with
+estimated wire loads. `signoff/pending` lists every row that is not met, with its reason. The datasheet
+(`doc/datasheet.rst`) gives every row with its corner.
 
-| Row | Limit | Worst figure | Source | Run |
-|---|---|---|---|---|
-| offset_az | within 1.9 mV, mean and 3 sigma | 1.125 mV at fast_hot, 20 samples a corner | extracted core | 7c90561 |
-| offset_raw (stretch) | none | -3.05 mV at tt | extracted core | 7c90561 |
-| drift (stretch) | at most 1 mV | 0.305 mV at fast_hot, 10 samples at each of three corners | extracted core | 7c90561 |
-| codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core, logic in Icarus | f701563 |
-| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors | f701563 |
-| decision_time | at most 15 ns | 6.694 ns at slow_hot | extracted core | f701563 |
-| dnl | at most 0.5 LSB | 0.1875 LSB, 10 DAC mismatch samples | model | f701563 |
-| inl (stretch) | at most 0.5 LSB | 0.156 LSB | model | f701563 |
-| sndr | at least 57 dB | 61.39 dB at slow_hot, comparator noise an estimate from .noise | model | f701563 |
-| power | at most 400 uW | 102.4 uW at tt | transistors, gate-level logic | f701563 |
-| logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus | f701563 |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist | f701563 |
-| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core | 7c90561 |
-| offset_az_high_cm (project) | within 1.9 mV | 1.157 mV at fast_hot | extracted core | 7c90561 |
-| trip_shift (project) | within 0.1 mV | 0.0983 mV at fast_hot | extracted core | f701563 |
-| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5059 V, 0.5930 V | extracted core | f701563 |
-| plate_excursion (project) | at most 0.1 V | 0.389 V at slow_hot, unmet | schematic | f701563 |
-| hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic | 7c90561 |
+| Row | Limit | Worst figure | Source |
+|---|---|---|---|
+| offset_az | within 1.9 mV, mean and 3 sigma | 1.125 mV at fast_hot, 20 samples a corner | extracted core |
+| offset_raw (stretch) | none | -3.03 mV at tt (from -3.74 to 3.95 mV) | extracted core |
+| drift (stretch) | at most 1 mV | 0.305 mV at fast_hot, 10 samples at each of three corners | extracted core |
+| codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core, logic in Icarus |
+| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors |
+| decision_time | at most 15 ns | 6.783 ns at slow_hot | extracted core |
+| dnl | at most 0.5 LSB | 0.1875 LSB, 10 DAC mismatch samples | model |
+| inl (stretch) | at most 0.5 LSB | 0.156 LSB | model |
+| sndr | at least 57 dB | 61.39 dB at slow_hot, comparator noise an estimate from .noise | model |
+| power | at most 400 uW | 102.4 uW at tt | transistors, gate-level logic |
+| logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist |
+| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core |
+| offset_az_high_cm (project) | within 1.9 mV | 1.157 mV at fast_hot | extracted core |
+| trip_shift (project) | within 0.1 mV | 0.0966 mV at fast_hot | extracted core |
+| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5062 V, 0.5937 V | extracted core |
+| plate_excursion (project) | at most 0.1 V | 0.391 V at slow_hot, unmet | extracted core in the whole converter |
+| hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic |
 
-The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core
-(6,079 um2, commit 7c90561), and its decision_time is met on the drawn core alone.
+The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core (6,079 um2),
+and its decision_time reads 6.786 ns at slow_hot on the drawn core alone. Every planted fault is caught.
 
-Run time. The whole of `.ci/run` took 11,629 CPU seconds (34 minutes on 8 cores) at 7c90561, above the
-10,000 s budget, which stays open in `signoff/pending`. Seconds of each bench at f701563, counted from
-the run folders by `tools/run_seconds.py`, against the plan's budget: conversion 4,612 (3,400), offset
-3,809 (2,000), drift 830 (1,350), power 878 (1,100), decision 631 in eggzero and 665 in the comparator
-configuration (800 together), flow 230 (210), leakage, sampler, DAC driver and level shifter 519,
-linearity 159 (300), dynamic 33. At 7c90561 the conversion took 4,731 s, the offset 3,276 s and the
-drift 654 s, 11,448 s over all benches. The longest single run was a conversion at 1,098 s, under the
-20-minute limit.
+Run time. The whole of `.ci/run` took 8,907 CPU seconds (8,842 s user and 65 s system, by
+`/usr/bin/time`) and 30 minutes of wall time on 8 cores at ee3d86a, under the 10,000 s budget. The
+seconds of each bench, counted from its run folders by `tools/run_seconds.py`, are wall seconds of each
+run, which exceed its CPU seconds where the machine ran more processes than it has cores (a second job of
+two processes ran beside CI for most of it): conversion 3,951, offset 3,929, drift 798, power 508,
+decision 486 in eggzero and 479 in the comparator configuration, flow 274, leakage, sampler, DAC driver
+and level shifter 251, dynamic 39, linearity 31, 10,752 s over all benches. The longest single run was a
+conversion at 892 s, under the 20-minute limit. The conversion at fast_hot stops under KLU at 1.04 us and
+runs again with the default solver, as the bench does for any run that stops that way.
 
 ## Use
 
