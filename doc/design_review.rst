@@ -173,15 +173,17 @@ says.
      - In saturated trials the latch inputs swing below VSS, into the junctions of the auto-zero switches
        that hold the stored offset.
      - minor
-     - Not fixed yet. The leakage bench prints the lowest latch input (latch_input_min_v, -0.18 V at
-       fast_hot and -0.28 V at slow_cold on the schematic), and the charge lost there is inside the
-       trip_shift figure, which still misses its 0.1 mV budget at fast_hot.
-     - project row trip_shift, open in ``signoff/pending``
+     - Not fixed yet. The leakage bench prints the lowest latch input (latch_input_min_v, -0.13 V at
+       fast_hot and -0.22 V at slow_cold on the extracted core, sign-off run of commit ee3d86a), and the
+       charge lost there is inside the trip_shift figure, 0.097 mV at fast_hot against its 0.1 mV budget.
+       At the hot crossings with fast MOS it reads 0.14 to 0.17 mV.
+     - project row trip_shift (met), crossing_misses in ``signoff/pending``
    * - P1
      - The CPU table left out most parameter and fault runs and ended over its own 10,000 s cap.
      - serious
-     - Every offset search of a sample shares one command of at most about 20 s, the conversion bench runs
-       in about half its former time, and each bench's cost is measured.
+     - Both searches of a sample share one command, the conversion bench runs under trapezoidal
+       integration and KLU, and each bench's cost is measured. A sample costs about 31 s on the extracted
+       core, above the plan's 20 s, and the whole run 8,907 CPU s (commit ee3d86a).
      - CPU seconds of the final CI run, counted from the run folders, in the README
    * - P2
      - Once the extracted core replaces the schematic, the offset bench's .ic could name storage-capacitor
