@@ -9,8 +9,47 @@ Level shifter gate overshoot
 With a bare hv NMOS pull-down, the gate-drain overlap coupled the input edge into the cross-coupled
 nodes and kicked them 0.49 V below ground and 0.18 V above VDDHV, which put 3.84 V on hv gates at
 VDDHV 3.3 V (sampler bench, tt). The pull-down is now an lv input device under an hv cascode whose
-gate sits on VDD. The kicks are 0.08 V or less. A Miller overshoot of about 50 ps remains, which is
-why the hv_gate_max row still reads 0.07 to 0.14 V above VDDHV.
+gate sits on VDD. The kicks are 0.08 V or less. A Miller overshoot of about 50 ps remains, and the
+hv_gate_max row reads 3.74 V at fast_hot and 3.72 V at fast_cold.
+
+The overshoot comes from the cascode's channel charge. The kit buffer's 50 ps edge let the input device
+pull the cascode source down by 0.6 V in 20 ps, and the cascode drain then supplied part of the new
+channel charge, about 0.9 fC into the 8 fF core node, which rose 0.10 V above VDDHV. In the same edge
+the other core node dipped 0.07 V below ground, because its pull-down was already off when the
+cross-coupled PMOS turned on. The first inverter's output also dipped 0.08 V as its NMOS turned off.
+The largest term was 3.74 V across the cross-coupled PMOS, from one core node to the other.
+
+Each attempt below was run on the sampler bench at fast_hot, by hand on the sign-off deck with the cell
+changed, and gives hv_gate_max.
+
+- A resistor of 2 or 5 kohm between each cascode drain and its core node cut the overshoot to 0.08 and
+  0.05 V but deepened the dip to 0.11 and 0.15 V, because it parts the released node from the
+  cascode. It read 3.72 and 3.75 V.
+- Weaker input devices (1 um, 0.5 um, and 0.3 um by 0.5 um) pull the cascode source down more slowly.
+  They read 3.68, 3.65 and 3.64 V, the last with a delay of 4.2 ns at fast_hot. A cascode of 4 um cut
+  the overshoot to 0.05 V but deepened the dip to 0.13 V and read 3.73 V.
+- A resistance in series with each input device gate slows the cascode's turn-on, and its slow fall
+  keeps the other input device on until the cross-coupled PMOS conducts. With 30, 50 and 100 kohm the
+  core terms read 3.63, 3.62 and 3.61 V, and the first inverter's term 3.66, 3.65 and 3.63 V.
+- Weak lv inverters in place of the resistors ramp the gates linearly. The overshoot vanished, but the
+  pull-down let go before the other node had fallen, so dips of 0.03 to 0.05 V remained, with 3.2 to
+  3.4 ns of delay at fast_hot.
+- First inverters of half the size (0.75 um NMOS, 0.5 um PMOS) turn off less channel charge and send
+  slower edges to the switch gates. With 50 kohm gate resistors the first inverter's term fell from
+  3.65 to 3.63 V.
+
+54 kohm of rppd (0.5 by 104 um) in each input device gate with the smaller first inverters read
+3.634 V at fast_hot and 3.643 V at fast_cold (sampler bench, ``signoff sim``), with the shifter delays
+at 2.87, 1.88 and 3.77 ns at fast_hot, fast_cold and slow_hot and every other sampler row unchanged. That
+change waits on branch hv, for the reason under "Level shifter gate resistors", so the design still reads
+3.738 V.
+
+Even with it the row is missed, and what remains is outside the level shifter. When the bench steps VINN by
+0.6 V in 0.1 ns, the switch channels lift the sampling gate to 3.631 V at fast_hot and 3.625 V at
+fast_cold, against the output PMOS that holds it at VDDHV. A gate held at VDDHV through any resistance
+rises above 3.6 V whenever a neighbour couples into it, so a limit equal to the highest VDDHV leaves no
+room for coupling. The other term, 3.635 V and 3.643 V, is between the sampling gate and the dummy gate
+when PHI_TOP closes on the floating array after sampling.
 
 Floating array after tracking
 -----------------------------
@@ -298,8 +337,7 @@ Level shifter gate resistors
 half size, brought hv_gate_max from 3.738 V to 3.634 V at fast_hot and 3.643 V at fast_cold (sampler
 bench), with every other sampler and shifter row met. What remains is the sampling-switch gate, held at
 VDDHV by its output PMOS and lifted by the channel charge of an input step and by the top-plate clamps
-closing. The attempts (series drain resistors, weaker input devices, a longer cascode, gate resistors,
-weak lv gate drivers, smaller first inverters) are recorded with their figures on branch hv. In the
+closing. The attempts are recorded with their figures under "Level shifter gate overshoot". In the
 sign-off run of commit f701563, 33 of the 100 offset runs then stopped with a too-small time step at
 10 ps, at a node of the new resistors inside the comparator's auto-zero shifter, under gear and trap
 alike, so the change was taken out of the design again until the offset deck's start is mended.
