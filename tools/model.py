@@ -58,19 +58,27 @@ def command(args, log, cwd):
     return text
 
 
+def image(work, simulator):
+    """(image path, command that runs it) of the model compiled in work."""
+    if simulator == "icarus":
+        path = work / f"{TOP}.vvp"
+        return path, ["vvp", "-n", str(path)]
+    if simulator == "verilator":
+        path = work / "verilator" / f"V{TOP}"
+        return path, [str(path)]
+    raise ModelError(f"unknown simulator {simulator!r}, want one of {', '.join(SIMULATORS)}")
+
+
 def compile_model(work, simulator):
     """Builds the model and its bench in work, and returns the command that runs it."""
     sources = [str(path) for path in SOURCES]
+    path, run = image(work, simulator)
     if simulator == "icarus":
-        image = work / f"{TOP}.vvp"
-        command(["iverilog", "-g2012", "-s", TOP, "-o", str(image)] + sources, work / "compile.log", work)
-        return ["vvp", "-n", str(image)]
-    if simulator == "verilator":
-        folder = work / "verilator"
-        command(["verilator", "--binary", "--timescale", "1ns/1ps", "-j", "1", "--Mdir", str(folder),
+        command(["iverilog", "-g2012", "-s", TOP, "-o", str(path)] + sources, work / "compile.log", work)
+    else:
+        command(["verilator", "--binary", "--timescale", "1ns/1ps", "-j", "1", "--Mdir", str(path.parent),
                  "--top-module", TOP] + sources, work / "compile.log", work)
-        return [str(folder / f"V{TOP}")]
-    raise ModelError(f"unknown simulator {simulator!r}, want one of {', '.join(SIMULATORS)}")
+    return run
 
 
 def convert(run, params, inputs, output, work):
@@ -107,13 +115,18 @@ def convert(run, params, inputs, output, work):
 
 def prebuilt(work, simulator):
     """The command that runs a model compiled by make build in work; a missing image is a ModelError."""
+    path, run = image(Path(work).resolve(), simulator)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing; run make build")
+    return run
+
+
+def compile_in(work, simulator):
+    """Makes the work folder, compiles the model there and returns the command that runs it."""
     work = Path(work).resolve()
-    if simulator not in SIMULATORS:
-        raise ModelError(f"unknown simulator {simulator!r}, want one of {', '.join(SIMULATORS)}")
-    image = work / "verilator" / f"V{TOP}" if simulator == "verilator" else work / f"{TOP}.vvp"
-    if not image.is_file():
-        raise ModelError(f"{image} is missing; run make build")
-    return [str(image)] if simulator == "verilator" else ["vvp", "-n", str(image)]
+    work.mkdir(parents=True, exist_ok=True)
+    print(f"model: compiling for {simulator} in {work}", flush=True)
+    return compile_model(work, simulator)
 
 
 def run_model(params, inputs, output, work, simulator="icarus"):
@@ -122,10 +135,7 @@ def run_model(params, inputs, output, work, simulator="icarus"):
     if not Path(params).is_file():
         raise ModelError(f"no parameter file {params}")
     read_inputs(inputs)
-    work.mkdir(parents=True, exist_ok=True)
-    print(f"model: compiling for {simulator} in {work}", flush=True)
-    run = compile_model(work, simulator)
-    return convert(run, params, inputs, output, work)
+    return convert(compile_in(work, simulator), params, inputs, output, work)
 
 
 def main(argv):
@@ -139,9 +149,7 @@ def main(argv):
     options = parser.parse_args(argv)
     try:
         if options.compile:
-            Path(options.work).mkdir(parents=True, exist_ok=True)
-            print(f"model: compiling for {options.simulator} in {options.work}", flush=True)
-            compile_model(Path(options.work).resolve(), options.simulator)
+            compile_in(options.work, options.simulator)
             return
         if not (options.params and options.inputs and options.output):
             parser.error("--params, --inputs and --output are needed unless --compile is given")
