@@ -440,10 +440,11 @@ Noise
 ngspice has no periodic noise analysis and its devices are silent in transient, so the comparator noise
 is an estimate. The model takes it from a ``.noise`` run of the preamplifier at the same corner, referred
 to the input and multiplied by the square root of 2, because output offset storage subtracts the noise
-sampled at the end of auto-zero, which is uncorrelated with the noise at the decision. At slow_hot the
-estimate is 113.9 uV rms at the input (101.8 uV without the noise of the poly load resistors), so 161 uV
-rms with the factor, against a differential kT/C noise of the top plates of about 38 uV rms at 125 C. The
-SNDR above includes both.
+sampled at the end of auto-zero, which is uncorrelated with the noise at the decision. In the dynamic
+bench of the sign-off run of commit ee3d86a (extracted core) at slow_hot the estimate is 113.9 uV rms at
+the input (101.8 uV without the noise of the poly load resistors), so 161 uV rms with the factor,
+against a differential kT/C noise of the top plates of about 38 uV rms at 125 C, computed from the
+model's capacitances. The SNDR above (model) includes both.
 
 Curves
 ------
