@@ -41,8 +41,8 @@ changed, and gives hv_gate_max.
 54 kohm of rppd (0.5 by 104 um) in each input device gate with the smaller first inverters read
 3.634 V at fast_hot and 3.643 V at fast_cold (sampler bench, ``signoff sim``), with the shifter delays
 at 2.87, 1.88 and 3.77 ns at fast_hot, fast_cold and slow_hot and every other sampler row unchanged. That
-change waits on branch hv, for the reason under "Level shifter gate resistors", so the design still reads
-3.738 V.
+change is commit 52d5597 in the history of main. It was merged and then reverted in 413f53a, for the
+reason under "Level shifter gate resistors", so the design still reads 3.738 V.
 
 Even with it the row is missed, and what remains is outside the level shifter. When the bench steps VINN by
 0.6 V in 0.1 ns, the switch channels lift the sampling gate to 3.631 V at fast_hot and 3.625 V at
@@ -217,10 +217,13 @@ of full scale) the bit 5 plate reached 1.43 V at tt and slow_cold and 1.47 V at 
 0.39 V above VDD (conversion bench). The logic cannot avoid it, because the drivers must be off while
 PHI_S closes. It is not mended yet.
 
-Attempts on branch plates, on a short copy of the conversion deck with four conversions in a row (+0.9 FS
-at 0.50 V, -0.9 FS at 0.60 V, -0.64 FS and +0.39 FS at 0.50 V, about 200 CPU s a corner), where the
-design reads 0.390 V at slow_hot: the sampling-switch gates rising through 20, 30, 60 and 90 kOhm of
-rppd read 0.123, 0.105, 0.079 and 0.078 V, so a slower edge stops helping. Near mid-scale at 0.60 V
+The attempts below were run on a short copy of the conversion deck, the inputs of
+``benches/conversion.py`` cut to four conversions in a row (+0.9 FS at 0.50 V, -0.9 FS at 0.60 V,
+-0.64 FS and +0.39 FS at 0.50 V, about 200 CPU s a corner), where the design reads 0.390 V at slow_hot.
+None of them is in the design. In ``cells/sampler.spice`` an rppd resistor (w = 0.5 um) was placed in
+series between the OUT port of the PHI_S level shifter and the gate line GATESAMPLE of the sampling
+switches, so that the gates rise with the time constant of that resistor and the 0.6 pF of switch gates.
+With 20, 30, 60 and 90 kOhm it read 0.123, 0.105, 0.079 and 0.078 V, so a slower edge stops helping. Near mid-scale at 0.60 V
 common mode about half of the plates of each side sit at REFN, both sides charge early together, and
 their charge, about 3.6 pC, lifts VCM, so the full conversion bench with 60 kOhm still reads 0.141 V at
 slow_hot. Mending that needs a VCM that holds against the charge, a larger capacitor or a buffer, which
@@ -238,16 +241,26 @@ then rose first and pushed the falling bit 8 plate to 0.33 V above VDD, so that 
 The two halves of each driver must move at the same speed at every corner. It is not mended in the
 design yet.
 
-Attempts on branch plates, with the same four conversions: each NMOS gate driven by a second inverter
-from REFP read 0.027 V at fast_hot but 0.186 V at slow_hot, the NMOS widths then set to the PMOS widths
-over 1.48 (their current ratio at equal 1.05 V gate drive) read 0.106 V at slow_hot, a gated inverter
-read the same 0.106 V, and bit 8 at two thirds of bit 9 with bits 7 to 4 a little over half of the next
-read 0.063 V at slow_hot, 0.054 V at slow_cold and 0.045 V at fast_hot. With both changes the full
-conversion bench reads 0.046 V at fast_hot and 0.141 V at slow_hot, against 0.161 and 0.391 V, every
-code exact, and the MSB settles in 7.1 ns instead of 5.7 ns. The branch is not merged yet, because the
-driver grows from 84 to 124 transistors and the conversion at fast_hot then stopped under KLU at 11.1 us
-instead of 1.04 us, so that corner would take about 1,600 CPU s with its repeat and the CI run would
-pass its 10,000 s budget.
+The attempts below changed ``cells/dac_driver_gen.py`` and ran the same four conversions. None of them
+is in the design.
+
+- Each output NMOS gate taken from a second inverter of its own, supplied from REFP instead of VDD and
+  driven by the buffered pull-down request, so that the NMOS sees the same 1.05 V of gate drive as the
+  PMOS, read 0.027 V at fast_hot but 0.186 V at slow_hot.
+- With that inverter, the output NMOS widths set to the PMOS widths of ``OUTPUT_WIDTHS`` divided by 1.48,
+  the two devices' current ratio at equal 1.05 V gate drive, read 0.106 V at slow_hot.
+- A gated inverter in place of the second inverter read the same 0.106 V.
+- With the REFP inverter and the 1.48 ratio, the output widths of bit 8 set to two thirds of bit 9 and
+  those of bits 7 to 4 a little over half of the next bit read 0.063 V at slow_hot, 0.054 V at
+  slow_cold and 0.045 V at fast_hot.
+
+With the last driver and the 60 kOhm gate resistor of the previous section, the full conversion bench
+reads 0.046 V at fast_hot and 0.141 V at slow_hot, against 0.161 and 0.391 V, with every code exact, and
+the MSB settles in 7.1 ns instead of 5.7 ns. That driver grows from 84 to 124 transistors, and the
+conversion at fast_hot then stopped under KLU at 11.1 us instead of 1.04 us, so that corner would take
+about 1,600 CPU s with its repeat. It was held back because the CI run of commit ee3d86a had taken 8,907
+CPU s, close to the 10,000 s budget. A later run of commit 208f59b took 7,271 CPU s, so the change is
+left to the sampler's redesign, which moves the same start of tracking.
 
 Conversion bench run time
 -------------------------
