@@ -5,7 +5,8 @@ import sys
 
 UNIT_W_UM = 2.0
 UNIT_L_UM = 2.0
-DUMMIES_PER_SIDE = 32
+# One ring of dummy units around the 32 x 32 core: 34 x 34 - 32 x 32 sites
+DUMMIES_PER_SIDE = 34 * 34 - 32 * 32
 BITS = 10
 
 
