@@ -17,9 +17,9 @@ PLATE = 1.6                    # half the Metal5 bottom plate: 1 um of MIM and 0
 STRIP = 0.95                   # half a top plate strip, which encloses a TopVia2 by 0.5 um (TV2.c)
 RING = (-0.88, 0.76)           # dummy ring TopMetal1 across its sites, 1.64 um (TM1.a), the core side last
 GAP = 6.0                      # between the two arrays' rings
-LINE = 0.26                    # bit lines on Metal4
-CENTRE_LINES = [-1.25, -0.75, -0.25, 0.25, 0.75, 1.25]
-BUS = 0.38                     # bit buses on Metal3, narrower than the wide-metal class (Mn.e)
+LINE = 0.22                    # bit lines on Metal3
+CENTRE_LINES = [-1.075, -0.645, -0.215, 0.215, 0.645, 1.075]
+BUS = 0.38                     # bit buses on Metal4, narrower than the wide-metal class (Mn.e)
 BUS_PITCH = 0.7
 BUS_TOP = -3.0                 # centre of the first bus, below the ring's Metal5
 AXIS = (SITES - 1) * PITCH + PLATE + GAP / 2
@@ -72,12 +72,19 @@ def ruler(k):
     return (k & -k).bit_length() - 1
 
 
+# Bits of the core columns from the edge to the centre, mirrored about the centre: a ruler pattern
+# (9 8 9 7 9 8 9 6 ...) with its second and third columns swapped, so that the extracted coupling of
+# the two columns nearest each edge to the top plate goes to bit 9 and that of the third to bit 8,
+# which cancel at the major transitions (doc/notes.rst, Drawn DAC)
+COLUMN_BITS = [9, 9, 8, 7, 9, 8, 9, 6, 9, 8, 9, 7, 9, 8, 9]
+
+
 def bit_at(row, column):
     """The bit of a core unit of the P array, "T" for the terminating unit.
 
-    Whole columns go to bits 9 to 6 in a ruler pattern, mirrored about the array's centre. The two
-    centre columns hold bits 5 to 0 and T, each unit (r, 15) with the same bit as (31 - r, 16), bit 0
-    and T on the two sites nearest the centre.
+    Whole columns go to bits 9 to 6 (COLUMN_BITS), mirrored about the array's centre. The two
+    centre columns hold bits 5 to 0 and T in a ruler pattern along the column, each unit (r, 15)
+    with the same bit as (31 - r, 16), bit 0 and T on the two sites nearest the centre.
     """
     if column == 16:
         return "T" if row == 15 else bit_at(CORE - 1 - row, 15)
@@ -86,7 +93,7 @@ def bit_at(row, column):
             return "0"
         k = row + 1 if row < 16 else row
         return str(5 - ruler(k))
-    return str(9 - ruler(min(column, CORE - 1 - column) + 1))
+    return str(COLUMN_BITS[min(column, CORE - 1 - column)])
 
 
 def lines_of(column):
@@ -126,6 +133,11 @@ def draw(side):
     side.rect("topmetal1", low, site(last) - RING[1], high, site(last) - RING[0])
     side.rect("topmetal1", site(0) + RING[0], low, site(0) + RING[1], high)
     side.rect("topmetal1", site(last) - RING[1], low, site(last) - RING[0], high)
+
+    # VSS shields on Metal5 in the gaps between rows of bottom plates, 0.24 um from the plates (Mn.e),
+    # so that the bit lines crossing a gap see little of the top plate
+    for j in range(last):
+        side.rect("metal5", site(0), site(j) + PLATE + 0.24, site(last), site(j + 1) - PLATE - 0.24)
     for x, outward in ((site(0), -1), (site(last), 1)):
         for y, ring in ((site(0), RING), (site(last), (-RING[1], -RING[0]))):
             reach = x + outward * (PLATE + 1.4)
@@ -136,10 +148,11 @@ def draw(side):
     # Top plate: a TopMetal1 strip over each core row, a TopVia2 on its unit nearest the axis, and a
     # TopMetal2 stub from there to a spine over the dummy column, so that nothing of the top plate
     # lies over a gap between bottom plates but the strips' own crossings, equal for every unit
+    exit_via = site(last - 1) + PLATE - 0.95
     for j in range(1, last):
         side.rect("topmetal1", site(1) - PLATE, site(j) - STRIP, site(last - 1) + PLATE, site(j) + STRIP)
-        side.square("topvia2", site(last - 1), site(j), 0.9)
-        side.rect("topmetal2", site(last - 1) - STRIP, site(j) - 1.0, site(last) + 1.0, site(j) + 1.0)
+        side.square("topvia2", exit_via, site(j), 0.9)
+        side.rect("topmetal2", exit_via - 0.95, site(j) - 1.0, site(last) + 1.0, site(j) + 1.0)
     side.rect("topmetal2", site(last) - 1.0, site(1) - 1.0, site(last) + 1.0, site(last - 1) + 1.0)
 
     # Exit towards the axis between the arrays, at the height of the array's centre
@@ -147,26 +160,34 @@ def draw(side):
     side.rect("topmetal2", site(last) + 1.0, middle - 1.0, AXIS - 1.5, middle + 1.0)
     side.label("topmetal2", top_net, AXIS - 2.5, middle)
 
-    # Bottom plates: Metal4 lines under each core column, a Via4 in the Metal5 margin below each
-    # unit's MIM, and down under the ring to a Metal3 bus for each bit
+    # Bottom plates: Metal3 lines under each core column, a Via3 and a Via4 in the Metal5 margin below
+    # each unit's MIM, and down under the ring to a Metal4 bus for each bit. Metal4 shields on VSS
+    # under the Metal5 shields cover the lines where they cross a gap between rows.
+    for j in range(last):
+        y = site(j + 1) - PLATE - 0.04
+        side.rect("metal4", site(0) - 1.0, y - 0.96, site(last) + 1.0, y)
+        for x in (site(0), site(last)):
+            side.square("via4", x, y - 0.48, 0.19)
     buses = {name: BUS_TOP - n * BUS_PITCH for n, name in enumerate(NAMES)}
     reach = {name: [] for name in NAMES}
     for column in range(CORE):
         centre = site(column + 1)
         lines = lines_of(column)
         for row in range(CORE):
-            bit = bit_at(row, column)
-            side.square("via4", centre + lines[bit], site(row + 1) - 1.3, 0.19)
+            x, y = centre + lines[bit_at(row, column)], site(row + 1) - 1.2
+            side.square("via3", x, y, 0.19)
+            side.square("metal4", x, y, 0.4)
+            side.square("via4", x, y, 0.19)
         for bit, offset in lines.items():
             x = centre + offset
             highest = max(row for row in range(CORE) if bit_at(row, column) == bit)
-            side.rect("metal4", x - LINE / 2, buses[bit] - 0.2, x + LINE / 2, site(highest + 1) - 1.1)
+            side.rect("metal3", x - LINE / 2, buses[bit] - 0.2, x + LINE / 2, site(highest + 1) - 1.0)
             side.square("via3", x, buses[bit], 0.19)
             reach[bit].append(x)
     for name in NAMES:
         y = buses[name]
-        side.rect("metal3", low - 0.4, y - BUS / 2, max(reach[name]) + 0.3, y + BUS / 2)
-        side.label("metal3", f"B{side.letter}{name}", low, y)
+        side.rect("metal4", low - 0.4, y - BUS / 2, max(reach[name]) + 0.3, y + BUS / 2)
+        side.label("metal4", f"B{side.letter}{name}", low, y)
 
 
 draw(Side("P"))
