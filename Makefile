@@ -53,19 +53,26 @@ model: $(BUILD)/model/verilator/Veggzero_bench
 $(BUILD)/model/verilator/Veggzero_bench: rtl/sar_control.sv model/eggzero_model.sv model/eggzero_bench.sv tools/model.py
 	$(PYTHON) tools/model.py --compile --simulator verilator --work $(BUILD)/model
 
-# comparator core layout and its picture
+# comparator core and capacitor DAC layouts and their pictures
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-layout: $(BUILD)/gds/comparator.gds
+layout: $(BUILD)/gds/comparator.gds $(BUILD)/gds/cdac.gds
 
 $(BUILD)/gds/comparator.gds: layout/comparator.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -rd output=$@ -r layout/comparator.py
 
-plot: doc/comparator_layout.png
+$(BUILD)/gds/cdac.gds: layout/cdac.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -rd output=$@ -r layout/cdac.py
+
+plot: doc/comparator_layout.png doc/cdac_layout.png
 
 doc/comparator_layout.png: $(BUILD)/gds/comparator.gds layout/plot.py
 	$(KLAYOUT) -rd gds=$< -rd output=$@ -rd width=760 -rd height=520 -r layout/plot.py
+
+doc/cdac_layout.png: $(BUILD)/gds/cdac.gds layout/plot.py
+	$(KLAYOUT) -rd gds=$< -rd output=$@ -rd width=900 -rd height=480 -r layout/plot.py
 
 unit-tests:
 	$(PYTHON) -m pytest -q tests

@@ -341,3 +341,51 @@ closing. The attempts are recorded with their figures under "Level shifter gate 
 sign-off run of commit f701563, 33 of the 100 offset runs then stopped with a too-small time step at
 10 ps, at a node of the new resistors inside the comparator's auto-zero shifter, under gear and trap
 alike, so the change was taken out of the design again until the offset deck's start is mended.
+
+Drawn DAC
+---------
+layout/cdac.py draws cells/cdac.spice as two mirrored 34 x 34 arrays of the 2 x 2 um cap_cmim PCell
+(one PCell, 2,312 instances), each a 32 x 32 core in a ring of 132 dummies with both plates on VSS. The
+pitch is 4.0 um rather than 3.8 um, because each core row's TopMetal1 strip reaches the ring through a
+TopVia2 and a TopMetal2 stub of its own, and TopMetal2 needs 2 um of width and 2 um of space (TM2.a,
+TM2.b). The stubs join on a TopMetal2 spine over the dummy column nearest the axis, so no TopMetal1 of
+the top plate crosses a gap between bottom plates but the strips themselves. The figures below come
+from ``signoff run signoff/cdac.toml -j 2`` and ``signoff extract signoff/cdac.toml cdac``. The
+systematic DNL figures are estimates, not a bench: each bit's weight is its units at 6.4 fF plus the
+extracted coupling of its bit line to its top plate, normalised to the sum, with the unit's coupling
+in the interior columns as the reference.
+
+- The first extraction had a node ``untied_substrate``, with 27 capacitances to it, because a block
+  of MIM units alone has no substrate tie. Two contacted P+ ties under the Metal5 joints of the two
+  rings' VSS, between the arrays, make the substrate VSS.
+- With Metal4 bit lines and nothing in the gaps between bottom plates, the bit lines coupled 0.34 fF a
+  unit to their top plate, and the estimate read -0.31 LSB at the transition of bit 9. Extractions with
+  one labelled line a column gave the causes: the six lines of each centre column cross the row gaps
+  under the strips' fringe, which put 1.3 fF more on bits 5 to 0 and T than on the same units in the
+  other columns; the TopMetal2 stubs (Magic's fringe reaches 8 um, sidehalo in the kit's extract
+  file) put 0.30, 0.73 and 0.64 fF more on the three columns nearest the exit; and the strip end at
+  the far edge took 1.03 fF off the first column. Metal5 shields on VSS in every row gap, 0.24 um from
+  the plates (Mn.e), brought it to -0.24 LSB. Bit lines on Metal3 under Metal4 shields on VSS in the
+  same gaps, with a Via3 and Via4 stack in each unit's Metal5 margin, left 0.08 fF of excess on the
+  centre bits and brought it to -0.13 LSB. Swapping the bits of the second and third columns from
+  each edge (bit 9 on the two edge columns, bit 8 on the third) makes the edge columns' excess cancel
+  at the major transitions. The largest estimate is now 0.033 LSB, at the transition of bit 4.
+- A TopMetal1 spine over one core column, as first planned, was drawn over the thirtieth column of
+  the present layout for comparison. It put 2.3 fF more on that column and 0.6 fF on each neighbour,
+  and the estimate read 0.33 LSB at the transition of bit 9, so the spine stays on TopMetal2 over the
+  ring.
+- DRC: the Via4s between the Metal4 shields and the rings' Metal5 sat at the shields' ends, 132 times
+  V4.c1 (Metal4 endcap enclosure of Via4, 0.05 um). The shields now run 1 um into the ring.
+- The first planted fault put the bit 0 unit's via stack on the bit 1 line, but that line ends below
+  it, so DRC failed (V3.c1) as well as LVS. The fault now moves the terminating unit onto the bit 1
+  line, which passes under it: DRC passes and LVS fails with "port BPT lacks 1 cap_cmim bottom plate".
+
+Figures: 279.2 x 143.8 um, 40,149 um2 (cdac.area_um2). DRC passed in 12 s, LVS in 6 s, extraction in
+6 s, and the planted fault was caught in 5 s, 17.6 s in all on ``-j 2``; ``signoff extract`` took 1.5 s.
+The extracted netlist has 2,472 lines: 2,312 cap_cmim instances, one a unit, the 264 dummies kept
+with both plates on VSS, and 157 capacitances. Each top plate couples 182.96 fF to VSS and 3.19 fF to
+the other top plate, 186.15 fF in all, and 336.7 fF to its own bit lines (168.59 fF from bit 9 down to
+0.391 fF from bit 0 and 0.387 fF from T), which switch with the units and count in the weights: 523.3
+fF against the 655 fF budget. The two sides are mirror images and extract equal to the last digit.
+``signoff run signoff/cdac.toml`` ends with SIGNOFF FAIL, because a configuration without a [[spec]]
+row is an error ("the configuration has no [[spec]] row"); the DAC's rows come with their bench.
