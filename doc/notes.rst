@@ -365,13 +365,16 @@ in the interior columns as the reference.
   other columns; the TopMetal2 stubs (Magic's fringe reaches 8 um, sidehalo in the kit's extract
   file) put 0.30, 0.73 and 0.64 fF more on the three columns nearest the exit; and the strip end at
   the far edge took 1.03 fF off the first column. Metal5 shields on VSS in every row gap, 0.24 um from
-  the plates (Mn.e), brought it to -0.24 LSB. Bit lines on Metal3 under Metal4 shields on VSS in the
+  the plates (Mn.e), brought it to -0.24 LSB. In that layout each TopVia2 sat 0.45 um too far out,
+  enclosed by 0.05 um of TopMetal1 against 0.5 um (TV2.c); it was found in the script before DRC ran,
+  and moving it in changed the next step's figure from -0.11 to -0.13 LSB. Bit lines on Metal3 under
+  Metal4 shields on VSS in the
   same gaps, with a Via3 and Via4 stack in each unit's Metal5 margin, left 0.08 fF of excess on the
   centre bits and brought it to -0.13 LSB. Swapping the bits of the second and third columns from
   each edge (bit 9 on the two edge columns, bit 8 on the third) makes the edge columns' excess cancel
   at the major transitions. The largest estimate is now 0.033 LSB, at the transition of bit 4.
 - A TopMetal1 spine over one core column, as first planned, was drawn over the thirtieth column of
-  the present layout for comparison. It put 2.3 fF more on that column and 0.6 fF on each neighbour,
+  the present layout for comparison. It put 2.3 fF more on that column and 0.65 fF on each neighbour,
   and the estimate read 0.33 LSB at the transition of bit 9, so the spine stays on TopMetal2 over the
   ring.
 - DRC: the Via4s between the Metal4 shields and the rings' Metal5 sat at the shields' ends, 132 times
@@ -384,7 +387,7 @@ Figures: 279.2 x 143.8 um, 40,149 um2 (cdac.area_um2). DRC passed in 12 s, LVS i
 6 s, and the planted fault was caught in 5 s, 17.6 s in all on ``-j 2``; ``signoff extract`` took 1.5 s.
 The extracted netlist has 2,472 lines: 2,312 cap_cmim instances, one a unit, the 264 dummies kept
 with both plates on VSS, and 157 capacitances. Each top plate couples 182.96 fF to VSS and 3.19 fF to
-the other top plate, 186.15 fF in all, and 336.7 fF to its own bit lines (168.59 fF from bit 9 down to
+the other top plate, 186.15 fF in all, and 337.1 fF to its own bit lines (168.59 fF from bit 9 down to
 0.391 fF from bit 0 and 0.387 fF from T), which switch with the units and count in the weights: 523.3
 fF against the 655 fF budget. The two sides are mirror images and extract equal to the last digit.
 ``signoff run signoff/cdac.toml`` ends with SIGNOFF FAIL, because a configuration without a [[spec]]

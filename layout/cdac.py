@@ -134,10 +134,6 @@ def draw(side):
     side.rect("topmetal1", site(0) + RING[0], low, site(0) + RING[1], high)
     side.rect("topmetal1", site(last) - RING[1], low, site(last) - RING[0], high)
 
-    # VSS shields on Metal5 in the gaps between rows of bottom plates, 0.24 um from the plates (Mn.e),
-    # so that the bit lines crossing a gap see little of the top plate
-    for j in range(last):
-        side.rect("metal5", site(0), site(j) + PLATE + 0.24, site(last), site(j + 1) - PLATE - 0.24)
     for x, outward in ((site(0), -1), (site(last), 1)):
         for y, ring in ((site(0), RING), (site(last), (-RING[1], -RING[0]))):
             reach = x + outward * (PLATE + 1.4)
@@ -145,9 +141,14 @@ def draw(side):
             side.rect("topmetal1", x, y + ring[0], reach, y + ring[1])
             side.square("topvia1", x + outward * (PLATE + 0.7), y + sum(ring) / 2, 0.42)
 
-    # Top plate: a TopMetal1 strip over each core row, a TopVia2 on its unit nearest the axis, and a
-    # TopMetal2 stub from there to a spine over the dummy column, so that nothing of the top plate
-    # lies over a gap between bottom plates but the strips' own crossings, equal for every unit
+    # VSS shields on Metal5 in the gaps between rows of bottom plates, 0.24 um from the plates (Mn.e),
+    # so that the bit lines crossing a gap see little of the top plate
+    for j in range(last):
+        side.rect("metal5", site(0), site(j) + PLATE + 0.24, site(last), site(j + 1) - PLATE - 0.24)
+
+    # Top plate: a TopMetal1 strip over each core row, a TopVia2 at its end nearest the axis, and a
+    # TopMetal2 stub from there to a spine over the dummy column. No top plate metal crosses a gap
+    # between rows of bottom plates, as a TopMetal1 spine over a core column would (doc/notes.rst).
     exit_via = site(last - 1) + PLATE - 0.95
     for j in range(1, last):
         side.rect("topmetal1", site(1) - PLATE, site(j) - STRIP, site(last - 1) + PLATE, site(j) + STRIP)
