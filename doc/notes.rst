@@ -383,8 +383,9 @@ in the interior columns as the reference.
   it, so DRC failed (V3.c1) as well as LVS. The fault now moves the terminating unit onto the bit 1
   line, which passes under it: DRC passes and LVS fails with "port BPT lacks 1 cap_cmim bottom plate".
 
-Figures: 279.2 x 143.8 um, 40,149 um2 (cdac.area_um2). DRC passed in 12 s, LVS in 6 s, extraction in
-6 s, and the planted fault was caught in 5 s, 17.6 s in all on ``-j 2``; ``signoff extract`` took 1.5 s.
+Figures: 279.2 x 143.8 um, 40,149 um2 (cdac.area_um2). In the run at commit 71438be, DRC passed in
+10 s, LVS in 4 s, extraction in 4 s, and the planted fault was caught in 4 s, 14.8 s in all on ``-j 2``
+(an earlier run of the same layout took 12, 6, 6 and 5 s); ``signoff extract`` took 2.0 s.
 The extracted netlist has 2,472 lines: 2,312 cap_cmim instances, one a unit, the 264 dummies kept
 with both plates on VSS, and 157 capacitances. Each top plate couples 182.96 fF to VSS and 3.19 fF to
 the other top plate, 186.15 fF in all, and 337.1 fF to its own bit lines (168.59 fF from bit 9 down to
