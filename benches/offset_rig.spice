@@ -57,13 +57,14 @@ Rminus bottom_minus_source bn 50
 * in every phase and the switches would only cost run time.
 Xclamp topp topn phi_top refp refn vdd vddhv 0 top_clamp
 
-* Lump each side of the DAC into one cap_cmim of the same capacitance, 1025 units of
-* 2 um x 2 um (6.48 pF with the sidewall term), because the 2 x 1057 unit instances
-* cost most of the run time and the offset does not depend on the bit weights.
-XCP topp bp cap_cmim w=65.67u l=65.67u $ 6.48 pF, 1025 units
-XCN topn bn cap_cmim w=65.67u l=65.67u $ same as XCP
-Cw_topp topp 0 150f $ top-plate wire load, as at the top level
-Cw_topn topn 0 150f $ same as Cw_topp
+* Lump each side of the DAC into one cap_cmim of the same capacitance, because the
+* 2,312 unit instances of the drawn arrays cost most of the run time and the offset does
+* not depend on the bit weights. The drawn DAC's bit lines couple 337 fF more into each top
+* plate and switch with it (cdac_weights bench at tt), so the lumped capacitor holds them too.
+XCP topp bp cap_cmim w=67.37u l=67.37u $ 6.82 pF, 1024 units of 6.48 pF with the sidewall term, and 337 fF
+XCN topn bn cap_cmim w=67.37u l=67.37u $ same as XCP
+Cw_topp topp 0 192f $ 186 fF of the drawn DAC that no bit line drives and 6 fF of route, as at the top level
+Cw_topn topn 0 192f $ same as Cw_topp
 
 Xcomp topp topn phi_az clk latch_en ibias dec decb vdd vddhv 0 comparator
 

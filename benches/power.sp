@@ -3,9 +3,9 @@ eggzero power at 1 MS/s
 .include ../build/logic/sar_control_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * Cap the time step at 0.2 ns: the gate-level netlist stops with a too-small time step
-* at longer steps. Trapezoidal integration at reltol 1e-3 with KLU halves the run time
-* against gear at 1e-4 and reads 102.4 uW against 100.4 uW at tt.
-.option method=trap reltol=1e-3 klu
+* at longer steps. Use gear, because trapezoidal integration stops with a too-small time
+* step at 1.1 us on the drawn DAC.
+.option method=gear reltol=1e-3 klu
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {vdd}

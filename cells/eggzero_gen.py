@@ -7,9 +7,20 @@ BITS = list(range(9, -1, -1))
 PLATES = [str(bit) for bit in BITS] + ["t"]
 PHASES = ["phi_s", "phi_top", "phi_az", "latch_en", "drv"]
 
+# route lengths and capacitance per length to the substrate, area and both edges, from the
+# kit's Magic extraction rules (TopMetal2 3.233 aF/um2 and 31.175 aF/um, Metal3 11.994 and 31.352)
+TOP_ROUTE_UM = 90
+BIT_ROUTE_UM = 30
+TOPMETAL2_AF_PER_UM = 2.0 * 3.233 + 2 * 31.175
+METAL3_AF_PER_UM = 0.5 * 11.994 + 2 * 31.352
+
 
 def names(pattern, items):
     return " ".join(pattern.format(item) for item in items)
+
+
+def route_ff(length_um, af_per_um):
+    return length_um * af_per_um / 1000
 
 
 def main():
@@ -40,13 +51,18 @@ def main():
         "Xcomparator topn topp phi_az_b CLK latch_en_b IBIAS dec_a dec_ab VDD VDDHV VSS comparator",
         "",
         "* estimated wire loads",
-        "* The top plates run the length of the array to the comparator: 150 fF each, about 2% of Ctot.",
-        "Cw_topp topp VSS 150f",
-        "Cw_topn topn VSS 150f",
+        "* The drawn DAC carries its own wiring in its extracted netlist, so only the routes between",
+        "* blocks are estimated here. The top plates leave the DAC at mid-height on the axis between",
+        "* its arrays, the comparator sits below that axis, and the drivers and sampling switches sit",
+        "* along the arrays' lower edge.",
+        f"* Each top plate runs {TOP_ROUTE_UM:g} um of 2 um TopMetal2 from the DAC to the comparator input.",
+        f"Cw_topp topp VSS {route_ff(TOP_ROUTE_UM, TOPMETAL2_AF_PER_UM):.3g}f",
+        f"Cw_topn topn VSS {route_ff(TOP_ROUTE_UM, TOPMETAL2_AF_PER_UM):.3g}f",
+        f"* Each bit line runs {BIT_ROUTE_UM:g} um of 0.5 um Metal3 from its bus to its driver and switch.",
     ]
     for plate in PLATES:
-        load = 20 if plate in ("9", "8", "7") else 10
-        lines += [f"Cw_bp{plate} bp{plate} VSS {load}f", f"Cw_bn{plate} bn{plate} VSS {load}f"]
+        load = f"{route_ff(BIT_ROUTE_UM, METAL3_AF_PER_UM):.3g}f"
+        lines += [f"Cw_bp{plate} bp{plate} VSS {load}", f"Cw_bn{plate} bn{plate} VSS {load}"]
     lines += [f"Cw_{phase} {phase}_b VSS 10f" for phase in PHASES]
     for bit in BITS:
         lines += [f"Cw_up{bit} up{bit}_b VSS 5f", f"Cw_dn{bit} dn{bit}_b VSS 5f"]

@@ -24,8 +24,9 @@ Design
      - sg13_hv NMOS switches to VCM, the rppd divider that makes VCM from REFP and REFN
    * - DAC
      - ``cdac``
-     - binary-weighted cap_cmim array a side, 1024 units of 2 um x 2 um (6.4 fF) and one terminating
-       unit, each unit an instance of its own
+     - binary-weighted cap_cmim array a side, 1023 units of 2 um x 2 um (6.4 fF) and one terminating
+       unit, each unit an instance of its own, drawn as a common-centroid 32 x 32 core in a ring of 132
+       dummy units
    * - DAC drivers
      - ``dac_driver``
      - a PMOS to REFP and an NMOS to REFN for each bit and side, with pre-drivers, high-impedance while
@@ -38,14 +39,69 @@ Design
      - ``rtl/sar_control.sv``
      - phases, ten trials and the output register, synthesised on sg13g2_stdcell
 
-The comparator core (``comparator`` with everything below it) is drawn by ``layout/comparator.py`` and
-occupies 94.8 um x 64.2 um (6,079 um2, area reported by the sign-off run, never binding). Every bench that
-holds a comparator simulates its extracted netlist with wiring capacitance. The sampler, the clamps, the
-DAC and its drivers are schematics with junction areas and estimated wire loads; the DAC array is not
-drawn yet.
+Two blocks are drawn. The comparator core (``comparator`` with everything below it) is drawn by
+``layout/comparator.py`` and occupies 94.8 um x 64.2 um (6,079 um2). The DAC is drawn by
+``layout/cdac.py`` and occupies 279.2 um x 143.8 um (40,149 um2). Areas are reported by the sign-off
+run and never bind. Every bench that holds either block simulates its extracted netlist with wiring
+capacitance. The sampler, the clamps and the DAC drivers are schematics with junction areas, and the
+routes between blocks carry estimated wire loads (``cells/eggzero_gen.py``).
 
 .. image:: comparator_layout.png
    :alt: drawn comparator core
+
+DAC array
+~~~~~~~~~
+
+Each side is a 34 x 34 array of 2 um x 2 um cap_cmim units at a 4.0 um pitch, a 32 x 32 core in a ring
+of dummy units whose plates are both on VSS. Bits 9 to 6 take whole columns of the core, interleaved and
+mirrored about the array's centre, and the two centre columns hold bits 5 to 0 and the terminating unit,
+so every bit is point-symmetric about the centre and a linear gradient leaves its weight unchanged. Bit 0
+and the terminating unit take two of the four sites at the centre. The N array is the mirror image of
+the P array. Bottom plates (Metal5) join their bit's Metal3 line under each column, and the lines leave
+at the lower edge to one Metal4 bus a bit, labelled BP9 to BPT and BN9 to BNT. Each top plate is a
+TopMetal1 strip a row, joined on TopMetal2 over the dummy column nearest the axis, and leaves at
+mid-height on the axis (TOPP, TOPN). VSS shields on Metal4 and Metal5 fill the gaps between rows, so the
+bit lines couple to their top plate almost only beside their own units.
+
+The extracted arrays give these figures (``signoff run signoff/cdac.toml``, commit a5b37be, no
+mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - fast_cold
+     - Limit
+   * - Largest systematic DNL at the major transitions, weights normalised to their sum
+     - 0.028 LSB
+     - 0.026 LSB
+     - 0.032 LSB
+     - 0.1 LSB
+   * - Top-plate capacitance beyond its own units, each side
+     - 523.2 fF
+     - 523.3 fF
+     - 523.3 fF
+     - 655 fF
+   * - Difference of that capacitance between the sides
+     - 0%
+     - 0%
+     - 0%
+     - 2%
+   * - One unit
+     - 6.32 fF
+     - 6.92 fF
+     - 5.72 fF
+     -
+
+Of the 523 fF, 337 fF is coupling from the bit lines to their own top plate, which switches with the
+units and adds to each weight in proportion (bit 9 carries 169 fF of it), and 186 fF goes to VSS and the
+other top plate. The weights at tt, in LSB of the 1024 units: 512.004, 256.008, 127.988, 63.994, 31.997,
+15.988, 7.998, 4.006, 1.999, 1.009 and the terminating unit 1.009.
+
+.. image:: cdac_layout.png
+   :alt: drawn DAC, P array left and N array right
 
 Operating conditions
 --------------------

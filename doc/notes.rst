@@ -336,6 +336,17 @@ With all of these the sign-off run of commit ee3d86a took 8,907 CPU seconds agai
 6.686 ns, from the integration method), power (102.42 uW against 100.36 uW, likewise) and offset_raw
 (-3.03 mV against -3.05 mV at tt, from the coarser raw search step).
 
+Power bench on the drawn DAC
+----------------------------
+With the extracted DAC in place, the power deck under trapezoidal integration at reltol 1e-3 with KLU
+stopped with a too-small time step at 1.108 us, at the start of the second conversion's tracking, with
+ngspice naming node vdd. The same deck without KLU stopped at the same instant, and at reltol 1e-4 with
+KLU it stopped at 1.143 us. A time step capped at 0.1 ns instead of 0.2 ns ran through and read 106.91 uW
+in 625 CPU s. Gear at reltol 1e-3 with KLU and the 0.2 ns cap ran through and read 107.61 uW in 501 CPU
+s, so the deck now uses it. Each run was ``signoff sim`` of the power bench at tt on the cells of the
+working tree after commit a5b37be. The power rose from 102.4 uW, mostly from the 337 fF of bit-line
+coupling that each top plate now carries and that switches with the plates.
+
 Ideal quantizer SNDR
 --------------------
 An ideal floor(Vin/LSB + 512) quantizer of a full-scale coherent sine reads 61.90 dB, not 61.96 dB, in
@@ -404,5 +415,11 @@ with both plates on VSS, and 157 capacitances. Each top plate couples 182.96 fF 
 the other top plate, 186.15 fF in all, and 337.1 fF to its own bit lines (168.59 fF from bit 9 down to
 0.391 fF from bit 0 and 0.387 fF from T), which switch with the units and count in the weights: 523.3
 fF against the 655 fF budget. The two sides are mirror images and extract equal to the last digit.
-``signoff run signoff/cdac.toml`` ends with SIGNOFF FAIL, because a configuration without a [[spec]]
-row is an error ("the configuration has no [[spec]] row"); the DAC's rows come with their bench.
+The DAC's own rows come from ``benches/cdac_weights.sp`` on the extracted arrays, which steps each bit
+line by 1 V in turn and reads both floating top plates, with a 100 fF bench capacitor stepped into each
+top plate for the absolute scale and one unit stepped alone for the units' own capacitance
+(``tools/cdac_weights.py``). In ``signoff run signoff/cdac.toml`` at commit a5b37be (SIGNOFF PASS) the
+largest systematic DNL over the major transitions read 0.028 LSB at tt (bit 8, +0.028 LSB), 0.026 LSB
+at slow_hot and 0.032 LSB at fast_cold, each top plate held 523.2 fF beyond its own units at tt, 186.1
+fF of it to no bit line, and the two sides differed by less than 0.001%. These agree with the estimate
+from the extracted couplings above (0.033 LSB, 523.3 fF).

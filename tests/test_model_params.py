@@ -41,8 +41,11 @@ def test_capacitance_deck_on_known_capacitors(tmp_path, monkeypatch):
     for bit, expected_p, expected_n in zip(model_params.BITS, positive, negative):
         assert found[f"cap_p{bit}_ff"] == pytest.approx(expected_p, rel=1e-6)
         assert found[f"cap_n{bit}_ff"] == pytest.approx(expected_n, rel=1e-6)
-    assert found["top_p_ff"] == pytest.approx(150 + 100 + 100, rel=1e-6)
-    assert found["top_n_ff"] == pytest.approx(150 + 120 + 100, rel=1e-6)
+    # The deck adds the top level's route loads, 6.19 fF a side
+    route = model_params.top_wire_loads((model_params.ROOT / "cells" / "eggzero.spice").read_text())
+    assert route["p"] == route["n"] == pytest.approx(6.19e-15)
+    assert found["top_p_ff"] == pytest.approx(6.19 + 100 + 100, rel=1e-6)
+    assert found["top_n_ff"] == pytest.approx(6.19 + 120 + 100, rel=1e-6)
 
 
 def test_capacitances_reject_a_missing_or_negative_reading():
