@@ -4,7 +4,7 @@ BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_FLAGS ?=
 
-.PHONY: all build cells logic gates layout model plot plots overdrive test unit-tests logic-tests layout-rules flow signoff convert crossings clean
+.PHONY: all build cells logic gates layout model plot plots overdrive test unit-tests logic-tests layout-rules wiring flow signoff convert crossings clean
 
 all: build
 
@@ -75,6 +75,12 @@ unit-tests:
 layout-rules: layout
 	$(PYTHON) tools/layout_rules.py $(BUILD)/gds/comparator.gds --check
 
+# Check that the mirrored nets of the drawn core carry equal wiring (design notes, Mirrored wiring of the core)
+wiring: layout
+	signoff extract signoff/comparator.toml comparator
+	$(PYTHON) tools/net_capacitance.py $(BUILD)/extracted/comparator.spice \
+	  --pair xpreamp_d1p xpreamp_d1n --pair d2p d2n --check 2
+
 logic-tests:
 	bash tests/logic/run.sh | tee $(BUILD)/logic/run.log
 	grep -qx 'rtl_failures = 0' $(BUILD)/logic/run.log
@@ -91,7 +97,7 @@ signoff: build
 	done; \
 	echo "make: open items in signoff/pending"; cat signoff/pending; exit $$status
 
-test: build unit-tests logic-tests layout-rules signoff
+test: build unit-tests logic-tests layout-rules wiring signoff
 
 convert: build
 	signoff sim signoff/eggzero.toml conversion --corner tt

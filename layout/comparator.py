@@ -10,6 +10,12 @@ LAYERS = {
     "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
     "salblock": (28, 0), "extblock": (111, 0),
 }
+# Wiring that balances the mirrored nets of the preamplifier, in um: extensions of the D1P and D2P
+# strips and VDD lines beside the D1N and D2N risers. They were set from the extracted netlist.
+D1P_EXTENSION = 10.800
+D2P_EXTENSION = 6.560
+D1N_VDD_STUB = 0.145
+D2N_VDD_STUB = 1.145
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 GRID = 0.005
 WIRE = 0.29
@@ -420,7 +426,7 @@ via(2, t2_x, drain_y)
 vline("metal3", t2_x, drain_y, t2_y)
 
 # Stage one outputs to the stage two gates
-pair1.strip((2, 6), d1p_y, (pair2.gates[0],))
+pair1.strip((2, 6), d1p_y, (pair1.cols[0] - D1P_EXTENSION, pair2.gates[2]))
 via(1, pair2.gates[0], d1p_y)
 d1n_x = pair2.gates[2]
 pair1.strip((0, 4, 8), d1n_y, (d1n_x,))
@@ -462,36 +468,48 @@ for (x, y), strip_y in ((bottom[3], d1n_y), (bottom[4], d1p_y), (bottom2[7], d2n
     via(2, x, strip_y)
     vline("metal3", x, y, strip_y)
 pair2.strip((0, 4), d2n_y, (bottom2[7][0],))
-pair2.strip((2,), d2p_y, (bottom2[8][0],))
+pair2.strip((2,), d2p_y, (bottom2[8][0], pair2.cols[0]))
+
+# Mirror each dummy's short across the output risers with a VDD line: on the supply end of stage
+# one's other load, and from the rail for stage two, whose neighbouring end is inside its load
+(x, y_low), (_, y_high) = load1[2]
+stack(x, y_low, 1, 3)
+vline("metal3", x, y_low - D1N_VDD_STUB, y_high)
+(x, _), (_, y_high) = load2[6]
+via(2, x, vdd_rail_y)
+vline("metal3", x, vdd_rail_y - D2N_VDD_STUB, y_high)
+hline("metal2", d2p_y, 54.0, 54.0 + D2P_EXTENSION)
 
 
 # Storage capacitors as a matched pair, the axis of the latch between them
 AXIS = 74.7
 CAP_Y = 4.6
-cap_exits = []
-for left in (AXIS - 18.1, AXIS + 1.1):
+cap_exits, cap_tabs = [], []
+for left, tab in ((AXIS - 18.1, AXIS - 1.0), (AXIS + 1.1, AXIS + 1.0)):
     place("cmim", left, CAP_Y, w="17u", l="17u")
     middle = left + 8.5
-    rect("metal5", middle - 0.5, CAP_Y - 0.6, middle + 0.5, CAP_Y - 2.0)
-    via(4, middle, CAP_Y - 1.7)
+    rect("metal5", tab - 0.5, CAP_Y - 0.6, tab + 0.5, CAP_Y - 2.0)
+    via(4, tab, CAP_Y - 1.7)
     rect("topmetal1", middle - 0.82, CAP_Y + 16.0, middle + 0.82, CAP_Y + 20.6)
     rect("metal5", middle - 0.45, CAP_Y + 19.2, middle + 0.45, CAP_Y + 20.4)
     square("topvia1", middle, CAP_Y + 19.9, 0.42)
     via(4, middle, CAP_Y + 19.45)
     square("metal4", middle, CAP_Y + 19.45, 0.4)
     cap_exits.append(middle)
-for middle, top_name, bottom_name in zip(cap_exits, ("OUTP", "OUTN"), ("D2P", "D2N")):
+    cap_tabs.append(tab)
+for middle, tab, top_name, bottom_name in zip(cap_exits, cap_tabs, ("OUTP", "OUTN"), ("D2P", "D2N")):
     label("topmetal1", top_name, middle, CAP_Y + 18.0)
-    label("metal5", bottom_name, middle, CAP_Y - 1.2)
+    label("metal5", bottom_name, tab, CAP_Y - 1.2)
 
-# Stage two outputs to the bottom plates on Metal4 below the capacitors
-for strip_y, riser_x, bus_y, middle in ((d2p_y, 54.0, 2.0, cap_exits[0]), (d2n_y, 53.0, 1.3, cap_exits[1])):
-    hline("metal2", strip_y, pair2.cols[2], riser_x)
+# Stage two outputs to the bottom plates on Metal4 below the capacitors. The bottom-plate tabs sit
+# beside the axis and the bus heights differ by half the strip pitch, so both routes are of one length.
+for strip_y, riser_x, bus_y, tab in ((d2p_y, 53.0, 2.0, cap_tabs[0]), (d2n_y, 54.0, 1.375, cap_tabs[1])):
+    hline("metal2", strip_y, pair2.cols[0], 54.0)
     via(2, riser_x, strip_y)
     vline("metal3", riser_x, strip_y, bus_y)
     via(3, riser_x, bus_y)
-    hline("metal4", bus_y, riser_x, middle)
-    vline("metal4", middle, bus_y, CAP_Y - 1.7)
+    hline("metal4", bus_y, riser_x, tab)
+    vline("metal4", tab, bus_y, CAP_Y - 1.7)
 
 # Latch: PMOS row on the VDD rail, NMOS row under the VSS rail, tracks between
 LATCH_P = 35.0
@@ -647,6 +665,16 @@ stack(vss_x, low_ends[22][1], 1, 3)
 vline("metal3", vss_x, low_ends[22][1], pair_tap_y)
 stack(vss_x, pair_tap_y, 1, 3)
 
+# Shield the pair strips from the VDD rail with a VSS line under it
+shield_y = vdd_rail_y - 0.85
+hline("metal2", shield_y, pair_dummies[0].x0, AXIS - 20.06)
+via(2, vss_x, shield_y)
+
+# Shield the left capacitor from the VDD riser with a VSS line, the mirror image of the VSS riser
+# beside the right capacitor
+via(2, AXIS - 20.06, shield_y)
+vline("metal3", AXIS - 20.06, 10.5, latch_vdd_y - 0.2)
+
 # VR capacitor above the stage one loads, its top plate on VR
 C3_X, C3_Y = 1.9, 44.1
 place("cmim", C3_X, C3_Y, w="20u", l="20u")
@@ -668,7 +696,7 @@ vline("metal3", C3_X - 1.1, C3_Y + 0.5, BIAS_Y - 1.17)
 stack(C3_X - 1.1, BIAS_Y - 1.17, 1, 3)
 
 # VDD: the load rail, up the left of the capacitors to the latch and the level shifter
-vdd_x = 55.5
+vdd_x = 53.8
 hline("metal2", vdd_rail_y, bottom2[9][0] + 1.0, vdd_x, 0.6)
 via(2, vdd_x, vdd_rail_y)
 vline("metal3", vdd_x, vdd_rail_y, shift_tracks[4])
