@@ -12,9 +12,9 @@ LAYERS = {
 }
 # Wiring that balances the mirrored nets of the preamplifier, in um: extensions of the D1P and D2P
 # strips and VDD lines beside the D1N and D2N risers. They were set from the extracted netlist.
-D1P_EXTENSION = 10.800
-D2P_EXTENSION = 6.560
-D1N_VDD_STUB = 0.145
+D1P_EXTENSION = 9.560
+D2P_EXTENSION = 12.810
+D1N_VDD_STUB = 0.140
 D2N_VDD_STUB = 1.145
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 GRID = 0.005
@@ -426,7 +426,8 @@ via(2, t2_x, drain_y)
 vline("metal3", t2_x, drain_y, t2_y)
 
 # Stage one outputs to the stage two gates
-pair1.strip((2, 6), d1p_y, (pair1.cols[0] - D1P_EXTENSION, pair2.gates[2]))
+pair1.strip((2, 6), d1p_y, (pair1.cols[0], pair2.gates[0]))
+hline("metal2", d1p_y, pair1.cols[0] - D1P_EXTENSION, pair1.cols[0], 1.4)
 via(1, pair2.gates[0], d1p_y)
 d1n_x = pair2.gates[2]
 pair1.strip((0, 4, 8), d1n_y, (d1n_x,))
@@ -468,7 +469,7 @@ for (x, y), strip_y in ((bottom[3], d1n_y), (bottom[4], d1p_y), (bottom2[7], d2n
     via(2, x, strip_y)
     vline("metal3", x, y, strip_y)
 pair2.strip((0, 4), d2n_y, (bottom2[7][0],))
-pair2.strip((2,), d2p_y, (bottom2[8][0], pair2.cols[0]))
+pair2.strip((2,), d2p_y, (bottom2[8][0],))
 
 # Mirror each dummy's short across the output risers with a VDD line: on the supply end of stage
 # one's other load, and from the rail for stage two, whose neighbouring end is inside its load
@@ -504,7 +505,7 @@ for middle, tab, top_name, bottom_name in zip(cap_exits, cap_tabs, ("OUTP", "OUT
 # Stage two outputs to the bottom plates on Metal4 below the capacitors. The bottom-plate tabs sit
 # beside the axis and the bus heights differ by half the strip pitch, so both routes are of one length.
 for strip_y, riser_x, bus_y, tab in ((d2p_y, 53.0, 2.0, cap_tabs[0]), (d2n_y, 54.0, 1.375, cap_tabs[1])):
-    hline("metal2", strip_y, pair2.cols[0], 54.0)
+    hline("metal2", strip_y, pair2.cols[2], 54.0)
     via(2, riser_x, strip_y)
     vline("metal3", riser_x, strip_y, bus_y)
     via(3, riser_x, bus_y)
