@@ -130,6 +130,132 @@ With 218 fF storage capacitors the trip point moved by 0.14 mV after ten saturat
 thirds of the rest is drift of the top plates, through the sampler's top-plate switches and the
 stage-one gates.
 
+Mirrored wiring of the core
+---------------------------
+Each output pair of the preamplifier must carry equal wiring, so that a supply step between auto-zero and
+a decision reaches the pair as a common-mode signal and both sides of a stage settle with one time
+constant. The limit is 2% between the two nets of a pair, both in total capacitance and in coupling to
+VDD. You measure it on the extracted core:
+
+.. code-block:: sh
+
+   signoff extract signoff/comparator.toml comparator
+   python3 tools/net_capacitance.py build/extracted/comparator.spice \
+     --pair xpreamp_d1p xpreamp_d1n --pair d2p d2n --pair outp outn
+
+``make wiring`` runs the same with ``--check 2`` on D1 and D2. The script sums every capacitor of a net
+to all other nets and prints the coupling to the ``--to`` net (VDD by default). A pair's mismatch is the
+difference over the smaller figure. The extraction holds wiring alone. Magic writes the capacitance of
+metal and poly to the substrate and between nets, with a sidewall halo of 8 um, while junction and gate
+capacitance stay in the transistor models through ad, as, pd, ps, w and l. A MIM is a device, but the
+Metal5 bottom plate's own capacitance to the substrate is wiring and belongs to D2P or D2N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total before (fF)
+     - To VDD before (aF)
+     - Total after (fF)
+     - To VDD after (aF)
+   * - D1P
+     - 7.52
+     - 217
+     - 9.14
+     - 207.3
+   * - D1N
+     - 8.85
+     - 751
+     - 9.14
+     - 207.2
+   * - D2P
+     - 12.06
+     - 440
+     - 15.06
+     - 248.5
+   * - D2N
+     - 14.00
+     - 133
+     - 15.06
+     - 248.6
+   * - OUTP
+     - 7.11
+     - 616
+     - 7.11
+     - 609.7
+   * - OUTN
+     - 7.04
+     - 593
+     - 7.02
+     - 592.9
+
+The figures before are from commit 208f59b and those after from commit 95c16d5, both by the
+commands above. D1 now differs by 0.02% in total and 0.07% to VDD, and D2 by 0.00% and 0.04%. OUTP and
+OUTN were left as drawn and differ by 1.26% and 2.84%, against 0.97% and 3.88% before.
+
+Magic couples sidewalls over 8 um, so the uppermost strip of each stage saw the VDD rail of the loads
+directly: D1N across 2.8 um along 33 um, and D2P across 6.6 um between the stage two pair and its
+risers. The strip below was shielded by the one above. A VSS line on Metal2 now runs under the rail over
+both stages. It removed the VDD coupling of the strips but moved D1N's share to VSS, and the D1 totals
+parted from 1.34 to 1.47 fF, because the top strip of a stack sees the shield and the bottom strip does
+not.
+
+The bottom-plate tabs of the storage capacitors were at the middle of each plate, so the D2N bus on
+Metal4 ran 19 um further than D2P's and passed under the left capacitor. The tabs now sit 1 um either
+side of the latch axis, and the two bus heights differ by 0.625 um, so the risers and tabs of both nets
+add up to one length. The left capacitor had the VDD riser 0.35 um from its bottom plate, and the right
+one a VSS riser 1.36 um away. The VDD riser moved to x = 53.8 um, and a VSS line on Metal3 at the mirror
+position of the right riser shields the left plate from it.
+
+The dummy resistors beside D1P and D2P are shorted by a VDD line on Metal3 along their length, and the
+one of stage two added 86 aF to D2P. That was found by cutting the line in a Magic run outside signoff,
+because ``signoff extract`` only extracts a layout that matches the schematic. A VDD line of the same
+length now runs on the mirror side of the output risers, on the supply end of the other load in stage one
+and from the rail in stage two, where that position is an inner node of the load.
+
+What remained was closed by four lengths at the top of ``layout/comparator.py``, set by a secant search
+of at most eight extractions each time. Three versions were drawn, each checked by DRC, LVS and the
+offset bench at fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Total and VDD mismatch, D1
+     - Total and VDD mismatch, D2
+     - offset_az at fast_hot
+   * - D1P strip from column 0 to the stage two gate of D1N, 10.8 um further left at 0.29 um
+     - 0.49%, 0.01%
+     - 0.00%, 0.03%
+     - 1.620 mV
+   * - D1P strip from column 0 to its own gate, a 1.4 um wide extension of 9.56 um to the left
+     - 0.02%, 0.07%
+     - 0.00%, 0.04%
+     - 1.650 mV
+   * - D1P strip from column 2, a 0.745 um wide extension of 10.61 um to the right beside D2P
+     - 0.10%, 0.09%
+     - 0.46%, 0.04%
+     - 1.610 mV
+
+The first version ran the two D1 strips side by side over stage two and raised the D1P to D2P coupling
+from 92 to 422 aF against 151 aF for D1N to D2N. The third raised it to 857 aF. The design keeps the
+second version, whose stage-to-stage couplings are those of the first cut (94 and 174 aF). Its D1P
+extension also covers the first finger of the stage one pair, which raises D1P's coupling to T1 by
+130 aF. A first form of the stage one VDD line started with a via on the rail, whose pad alone stepped
+D1N's coupling by 11 aF, over 5% of the figure, so the line now hangs from the stack on the load end and
+its length is continuous.
+
+The three versions read offset_az at 1.61 to 1.65 mV, against 1.125 mV for the first cut. The offset
+bench at fast_hot with 20 samples (``signoff sim signoff/eggzero.toml offset --corner fast_hot -j 3``)
+read the layout of commit 208f59b at a mean of 0.038 mV with sigma 0.362 mV, and the second version at
+0.576 mV with sigma 0.358 mV. Sample by sample, vos_mv rose by 0.52 to 0.55 mV and vos_raw_mv by 0.53 to
+0.59 mV, so the shift is systematic and is not removed by auto-zero. The transistors of the two
+extractions are the same, and the shift did not follow the stage-to-stage couplings, which differ by
+800 aF among the three versions. Its cause has not been found. The row still holds with 0.25 mV of
+margin, against 0.78 mV before. preamp_gain reads 15.89 to 16.84 as before, and offset_az_high_cm
+1.677 mV against 1.157 mV. decision_time reads 6.748 ns at slow_hot and 5.467 ns at slow_cold
+(``signoff run signoff/comparator.toml -j 3``), against 6.783 ns and 5.489 ns at commit ee3d86a.
+
 Offset bench
 ------------
 The first offset bench re-sampled the whole converter array before each of its 28 decisions and took 100
