@@ -209,9 +209,9 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
     """A PMOS row under an NMOS row with a channel of tracks between them, one track height per net.
 
     Each device is (x, kind, w, l, ng, column nets, gate nets, gate sides). Gates face the channel and
-    reach it through a stack beside the device, on its left (L) or right (R). Columns on a rail net
-    run straight to their rail, a column net of None stays unconnected, and every other terminal drops
-    to the height of its net's track: from the PMOS row on Metal3 to a Metal2 track, from the NMOS row
+    reach it through a stack beside the device, on its left (L), its right (R) or both (B). Columns on a
+    rail net run straight to their rail, a column net of None stays unconnected, and every other terminal
+    drops to the height of its net's track: from the PMOS row on Metal3 to a Metal2 track, from the NMOS row
     on Metal4 to a Metal5 track. So the drops of the two rows never meet, and each net joins its two
     tracks once, at one of its own drops where no drop of another net passes.
     Nets without a track return their stack points for outside wiring.
@@ -252,10 +252,10 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
                 groups[net].append(index)
             for (net, indices), where in zip(groups.items(), sides):
                 y, first, last = device.gates_line(indices, side)
-                stack_x = device.x0 - 0.45 if where == "L" else device.x1 + 0.45
-                rect("metal1", min(first, stack_x) - 0.13, y - 0.13, max(last, stack_x) + 0.13, y + 0.13)
-                stack(stack_x, y, 1, metal)
-                terminal(stack_x, y, net, metal)
+                for stack_x in [device.x0 - 0.45] * (where in "LB") + [device.x1 + 0.45] * (where in "RB"):
+                    rect("metal1", min(first, stack_x) - 0.13, y - 0.13, max(last, stack_x) + 0.13, y + 0.13)
+                    stack(stack_x, y, 1, metal)
+                    terminal(stack_x, y, net, metal)
 
     # Tracks, and one joint from Metal2 to Metal5 on each net that has both
     for net, ends in landed.items():
@@ -319,12 +319,13 @@ def lay_out(entries, start, direction, gap=1.0):
     for kind, w, l, ng, column_nets, gate_nets, sides in entries:
         pitch = {0.13: 0.51, 0.5: 0.88, 0.6: 0.98, 0.8: 1.18, 1.0: 1.38, 1.5: 1.88}[l]
         width = ng * pitch + 0.3
-        facing = ("R" in previous and "L" in sides) if direction > 0 else ("L" in previous and "R" in sides)
+        both = sides.replace("B", "LR")
+        facing = ("R" in previous and "L" in both) if direction > 0 else ("L" in previous and "R" in both)
         cursor += direction * (gap + 0.6 * facing) if placed else 0
         x = cursor if direction > 0 else cursor - width
         placed.append((x, kind, w, l, ng, column_nets, gate_nets, sides))
         cursor = x + width if direction > 0 else x
-        previous = sides
+        previous = both
     return placed
 
 
@@ -519,12 +520,13 @@ LATCH_N = latch_tracks[-1] + 0.89
 latch_vdd_y, latch_vss_y = LATCH_P - 4.8, LATCH_N + 4.8
 
 # Give P and R one track, and OA and OB two tracks between VSS shields, so that each side of the
-# StrongARM sees the same neighbours; its offset follows the balance of these nodes closely.
+# StrongARM sees the same neighbours; its offset follows the balance of these nodes closely. OAB and
+# OBB sit on the far end of the other side's track, each beside the other regeneration node.
 tracks = {}
-for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "R", "QB"), ("CLKB",), (), ("OA", "SETS"), ("OB", "OAB"), (),
-                          ("FIREB", "OBB"), ("SETR",))):
+for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "R", "QB"), ("CLKB", "SETS"), (), ("OA", "OBB"),
+                          ("OB", "OAB"), (), ("SETR",), ("FIREB",))):
     tracks.update({net: latch_tracks[n] for net in nets})
-tail = ("pmos", 8, 0.13, 2, ["VDD", "S", "VDD"], ["FIREB"], "L")
+tail = ("pmos", 8, 0.13, 2, ["VDD", "S", "VDD"], ["FIREB"], "B")
 p_half = [("pmos", 4, 0.5, 1, ["P", "S"], ["OUTP"], "L"), ("pmos", 6, 0.8, 2, ["OA", "P", "OA"], ["OB"], "L"),
           ("pmos", 1, 0.13, 1, ["OAB", "VDD"], ["OA"], "L"), ("pmos", 1, 0.13, 1, ["SETR", "VDD"], ["OAB"], "L")]
 p_clock = [("pmos", 4, 0.13, 2, ["FIREB", "VDD", "FIREB"], ["CLKB", "EN"], "LR"), ("pmos", 1, 0.13, 1, ["CLKB", "VDD"], ["CLK"], "L")]
@@ -543,13 +545,28 @@ latch_right = max(entry[0] for entry in latch_low + latch_high) + 3.0
 ntap(latch_left, latch_vdd_y - 0.18, latch_right, latch_vdd_y + 0.18)
 rect("nwell", latch_left - 0.4, latch_vdd_y - 0.6, latch_right + 0.4, LATCH_P + 0.31)
 ptap(latch_left, latch_vss_y - 0.18, latch_right, latch_vss_y + 0.18)
+
+# Shield on Metal5 as well as Metal2, because the NMOS drops join each net's track on Metal5
 shield_x = latch_left - 0.5
 for n in (3, 6):
     hline("metal2", latch_tracks[n], shield_x, latch_right)
-    via(2, shield_x, latch_tracks[n])
+    hline("metal5", latch_tracks[n], shield_x, latch_right)
+    stack(shield_x, latch_tracks[n], 2, 5)
 vline("metal3", shield_x, latch_tracks[3], latch_vss_y)
 hline("metal1", latch_vss_y, shield_x, latch_left, 0.26)
 stack(shield_x, latch_vss_y, 1, 3)
+
+# Run FIREB to the mirror image of its clock gate end, so that it crosses the drops of OA and OB alike
+fireb_left = min(x for x, _ in latch["FIREB"])
+for metal in ("metal2", "metal5"):
+    hline(metal, latch_tracks[8], fireb_left, 2 * AXIS - fireb_left)
+
+# Run SETS from its inverter to where SETR starts, so that both set lines cross the drops of OA and OB
+setr_left = min(x for x, _ in latch["SETR"])
+for metal, row_y in (("metal2", LATCH_P), ("metal5", LATCH_N)):
+    sets_left = min(x for x, y in latch["SETS"] if abs(y - row_y) < 0.5)
+    hline(metal, latch_tracks[2], setr_left, sets_left)
+
 for net, name in (("CLK", "CLK"), ("EN", "LATCH_EN"), ("Q", "DEC"), ("QB", "DECB")):
     label("metal3", name, *latch[net][0])
 
