@@ -251,10 +251,208 @@ read the layout of commit 208f59b at a mean of 0.038 mV with sigma 0.362 mV, and
 0.576 mV with sigma 0.358 mV. Sample by sample, vos_mv rose by 0.52 to 0.55 mV and vos_raw_mv by 0.53 to
 0.59 mV, so the shift is systematic and is not removed by auto-zero. The transistors of the two
 extractions are the same, and the shift did not follow the stage-to-stage couplings, which differ by
-800 aF among the three versions. Its cause has not been found. The row still holds with 0.25 mV of
-margin, against 0.78 mV before. preamp_gain reads 15.89 to 16.84 as before, and offset_az_high_cm
-1.677 mV against 1.157 mV. decision_time reads 6.748 ns at slow_hot and 5.467 ns at slow_cold
-(``signoff run signoff/comparator.toml -j 3``), against 6.783 ns and 5.489 ns at commit ee3d86a.
+800 aF among the three versions. The cause was in the latch's wiring (see Mirrored wiring of the
+latch). The row still held with 0.25 mV of margin, against 0.78 mV before. preamp_gain reads 15.89 to
+16.84 as before, and offset_az_high_cm 1.677 mV against 1.157 mV. decision_time reads 6.748 ns at
+slow_hot and 5.467 ns at slow_cold (``signoff run signoff/comparator.toml -j 3``), against 6.783 ns and
+5.489 ns at commit ee3d86a.
+
+Mirrored wiring of the latch
+----------------------------
+The StrongARM latch must load its regeneration nodes OA and OB alike, and its clock FIREB must couple
+into both equally, because a kick from FIREB at every firing sets the latch off to one side before the
+preamplifier's signal is resolved. With no mismatch, the auto-zeroed offset at fast_hot read +0.58 mV at
+commit bc3e977, against +0.04 mV on the layout of commit 208f59b and +0.004 mV on the schematic. The old
+layout's D2 imbalance (D2N 2 fF more to VSS) had cancelled the latch's own offset, so equal D1 and D2
+wiring brought it out.
+
+The cause was traced on copies of the extracted netlist edited outside the repository, where every
+capacitance that touches a net was replaced by the mean of it and its mirror (OA and OB, OAB and OBB, P
+and R, SETR and SETS, DEC and DECB). Those runs gave these nominal offsets at fast_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitances set to the mean of each mirrored pair
+     - Offset (mV)
+   * - none
+     - +0.58
+   * - those touching OA or OB
+     - -0.11
+   * - those touching P or R
+     - +0.40
+   * - those touching SETR, SETS, OAB or OBB
+     - +0.54
+   * - those touching DEC or DECB
+     - +0.57
+   * - every mirrored pair
+     - -0.21
+
+The devices of the latch were already placed as a mirror image about the axis, but the channel between
+its rows held OA on track 4 and OB on track 5 with SETS and OAB beside them, FIREB and OBB on track 7, and
+SETR alone on track 8. FIREB came from the clock gate on the left and ended at the axis, the tail gate
+was contacted on the left only, and the VSS shields on tracks 3 and 6 were drawn on Metal2 alone, while
+the NMOS drops join each net's track on Metal5. The channel now holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Track
+     - Nets
+   * - 0
+     - CLK, S, Q
+   * - 1
+     - LATCH_EN, P, R, QB
+   * - 2
+     - CLKB, SETS
+   * - 3
+     - VSS shield on Metal2 and Metal5
+   * - 4
+     - OA, OBB
+   * - 5
+     - OB, OAB
+   * - 6
+     - VSS shield on Metal2 and Metal5
+   * - 7
+     - SETR
+   * - 8
+     - FIREB
+
+OAB and OBB each sit at the far end of the other node's track, in mirror positions. FIREB runs on Metal2
+and Metal5 to the mirror image of its clock gate end, so that the Metal4 drops of OA and OB cross it
+alike, and the tail gate has a stack on each side (gate side B in ``rows``), which also moves R's
+track joint to the mirror of P's. SETS runs on track 2 back to where SETR starts, so that the two set
+lines cross the drops of OA and OB over the same span, one from each side of the pair.
+
+You measure the latch pairs on the extracted core with ``tools/net_capacitance.py`` and a ``--to`` net:
+
+.. code-block:: sh
+
+   signoff extract signoff/comparator.toml comparator
+   python3 tools/net_capacitance.py build/extracted/comparator.spice --pair xlatch_oa xlatch_ob \
+     --pair xlatch_oab xlatch_obb --pair xlatch_p xlatch_r --pair xlatch_setr xlatch_sets --to xlatch_fireb
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling and its mirror
+     - Before (aF)
+     - After (aF)
+   * - FIREB to OA, FIREB to OB
+     - 319, 640
+     - 688, 684
+   * - OA to OAB, OB to OBB
+     - 1623, 1210
+     - 1596, 1645
+   * - OA to P, OB to R
+     - 1070, 931
+     - 963, 922
+   * - OA to SETR, OB to SETS
+     - 707, 317
+     - 391, 587
+   * - OB to SETR, OA to SETS
+     - 794, 22
+     - 172, 263
+   * - VDD to OA, VDD to OB
+     - 1140, 1102
+     - 1092, 1091
+   * - VSS to OA, VSS to OB
+     - 6686, 6638
+     - 9761, 9772
+   * - P to S, R to S
+     - 351, 615
+     - 350, 350
+   * - FIREB to P, FIREB to R
+     - 446, 324
+     - 437, 437
+   * - FIREB to OAB, FIREB to OBB
+     - 371, 6
+     - 285, 201
+   * - LATCH_EN to OAB, LATCH_EN to OBB
+     - 800, 0
+     - 796, 0
+   * - OBB to SETR, OAB to SETS
+     - 1746, 0
+     - 76, 60
+   * - FIREB to SETR, FIREB to SETS
+     - 4710, 0
+     - 10702, 306
+   * - VSS to SETR, VSS to SETS
+     - 2823, 1777
+     - 11823, 10995
+
+The figures before are from commit bc3e977 and those after from commit 48fe111. OA and OB now differ by
+0.31% in total (23.82 and 23.89 fF), 0.66% to FIREB, 0.05% to VDD and 0.11% to VSS, and P and R by 0.53%
+in total. Each set line still meets the two nodes unequally (OA sees 654 aF of SETR and SETS together,
+OB 759 aF). SETS crosses the Metal3 drops of the PMOS row and SETR the Metal4 drops of the NMOS row, so
+the two tracks mirror each other in position but not in layer. OA to P differs by 4%, and OAB and OBB
+still differ to FIREB and LATCH_EN, because the clock gate stands beside the OA half and the set-reset
+latch beside the OB half. The Metal5 shields added 3.1 fF of VSS to each node.
+
+FIREB now runs beside SETR over the whole channel, and its coupling of 10.7 fF is 41% of SETR's 26.3 fF,
+against 32% before, so every reset edge kicks the idle set line towards the NOR threshold. The offset
+and decision benches pass with it, but you should keep FIREB off SETR's neighbouring track if the
+channel is redrawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast_hot
+     - Commit bc3e977
+     - Commit 48fe111
+   * - Nominal vos_mv, vos_high_cm_mv (mV)
+     - +0.582, +0.590
+     - -0.105, -0.098
+   * - offset_az, mean and sigma of 20 samples (mV)
+     - 0.576, 0.358
+     - -0.109, 0.353
+   * - offset_az, mean minus and plus 3 sigma (mV)
+     - -0.498, 1.650
+     - -1.167, 0.949
+   * - offset_az_high_cm, worst of mean and 3 sigma (mV)
+     - 1.677
+     - -1.185
+   * - preamp_gain (V/V)
+     - 15.89 to 16.84
+     - 15.90 to 16.86
+
+The nominal figures are from
+``signoff sim signoff/eggzero.toml offset --corner fast_hot --samples 0 -j 1`` and the 20-sample ones
+from ``signoff sim signoff/eggzero.toml offset --corner fast_hot -j 3``. The nominal offset of
+-0.105 mV matches the -0.11 mV of the netlist with OA and OB set to the mean, so what remains lies
+outside the latch's regeneration nodes. decision_time reads 7.044 ns at slow_hot and
+5.748 ns at slow_cold (``signoff run signoff/comparator.toml -j 3``, limit 15 ns), against 6.748 and
+5.467 ns at commit 95c16d5, because of the shields' load. ``make wiring`` still reads D1 at 0.02% in
+total and 0.07% to VDD and D2 at 0.00% and 0.04%, and ``make layout-rules`` passes.
+
+Three versions were drawn, each extracted and run at fast_hot with no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - FIREB to OA, OB (aF)
+     - SETR and SETS to OA, OB (aF)
+     - Nominal offset (mV)
+   * - Metal5 shields, OBB on track 4, SETS on track 2 and FIREB on track 7 to the mirror of its end
+     - 311, 281
+     - 703, 856
+     - -0.066
+   * - The first, with the tail gate contacted on both sides
+     - 349, 343
+     - 703, 856
+     - not run
+   * - The second, with SETS on track 2 back to SETR's start, SETR on track 7 and FIREB on track 8
+     - 688, 684
+     - 654, 759
+     - -0.105
+
+The design keeps the third version, whose OA and OB couplings are the closest. The SETS extension with
+SETR still on track 8 read 963 and 1096 aF of set line on OA and OB, so SETR moved to track 7, which
+lies as far above the pair as track 2 lies below it. The SETS extension first stopped at the NMOS drop
+of SETS, short of its Metal2 track, which starts at the PMOS drop 1.2 um further right. The extraction
+showed the left Metal2 piece as a floating net of its own (186 aF to OA), so each metal's extension now
+ends at the first drop of its own row.
 
 Offset bench
 ------------
