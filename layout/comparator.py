@@ -10,6 +10,12 @@ LAYERS = {
     "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
     "salblock": (28, 0), "extblock": (111, 0),
 }
+# Wiring that balances the mirrored nets of the preamplifier, in um: extensions of the D1P and D2P
+# strips and VDD lines beside the D1N and D2N risers. They were set from the extracted netlist.
+D1P_EXTENSION = 9.560
+D2P_EXTENSION = 12.810
+D1N_VDD_STUB = 0.140
+D2N_VDD_STUB = 1.145
 METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
 GRID = 0.005
 WIRE = 0.29
@@ -203,9 +209,9 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
     """A PMOS row under an NMOS row with a channel of tracks between them, one track height per net.
 
     Each device is (x, kind, w, l, ng, column nets, gate nets, gate sides). Gates face the channel and
-    reach it through a stack beside the device, on its left (L) or right (R). Columns on a rail net
-    run straight to their rail, a column net of None stays unconnected, and every other terminal drops
-    to the height of its net's track: from the PMOS row on Metal3 to a Metal2 track, from the NMOS row
+    reach it through a stack beside the device, on its left (L), its right (R) or both (B). Columns on a
+    rail net run straight to their rail, a column net of None stays unconnected, and every other terminal
+    drops to the height of its net's track: from the PMOS row on Metal3 to a Metal2 track, from the NMOS row
     on Metal4 to a Metal5 track. So the drops of the two rows never meet, and each net joins its two
     tracks once, at one of its own drops where no drop of another net passes.
     Nets without a track return their stack points for outside wiring.
@@ -246,10 +252,10 @@ def rows(low, high, low_top, high_bottom, rails, tracks):
                 groups[net].append(index)
             for (net, indices), where in zip(groups.items(), sides):
                 y, first, last = device.gates_line(indices, side)
-                stack_x = device.x0 - 0.45 if where == "L" else device.x1 + 0.45
-                rect("metal1", min(first, stack_x) - 0.13, y - 0.13, max(last, stack_x) + 0.13, y + 0.13)
-                stack(stack_x, y, 1, metal)
-                terminal(stack_x, y, net, metal)
+                for stack_x in [device.x0 - 0.45] * (where in "LB") + [device.x1 + 0.45] * (where in "RB"):
+                    rect("metal1", min(first, stack_x) - 0.13, y - 0.13, max(last, stack_x) + 0.13, y + 0.13)
+                    stack(stack_x, y, 1, metal)
+                    terminal(stack_x, y, net, metal)
 
     # Tracks, and one joint from Metal2 to Metal5 on each net that has both
     for net, ends in landed.items():
@@ -313,12 +319,13 @@ def lay_out(entries, start, direction, gap=1.0):
     for kind, w, l, ng, column_nets, gate_nets, sides in entries:
         pitch = {0.13: 0.51, 0.5: 0.88, 0.6: 0.98, 0.8: 1.18, 1.0: 1.38, 1.5: 1.88}[l]
         width = ng * pitch + 0.3
-        facing = ("R" in previous and "L" in sides) if direction > 0 else ("L" in previous and "R" in sides)
+        both = sides.replace("B", "LR")
+        facing = ("R" in previous and "L" in both) if direction > 0 else ("L" in previous and "R" in both)
         cursor += direction * (gap + 0.6 * facing) if placed else 0
         x = cursor if direction > 0 else cursor - width
         placed.append((x, kind, w, l, ng, column_nets, gate_nets, sides))
         cursor = x + width if direction > 0 else x
-        previous = sides
+        previous = both
     return placed
 
 
@@ -420,7 +427,8 @@ via(2, t2_x, drain_y)
 vline("metal3", t2_x, drain_y, t2_y)
 
 # Stage one outputs to the stage two gates
-pair1.strip((2, 6), d1p_y, (pair2.gates[0],))
+pair1.strip((2, 6), d1p_y, (pair1.cols[0], pair2.gates[0]))
+hline("metal2", d1p_y, pair1.cols[0] - D1P_EXTENSION, pair1.cols[0], 1.4)
 via(1, pair2.gates[0], d1p_y)
 d1n_x = pair2.gates[2]
 pair1.strip((0, 4, 8), d1n_y, (d1n_x,))
@@ -464,34 +472,46 @@ for (x, y), strip_y in ((bottom[3], d1n_y), (bottom[4], d1p_y), (bottom2[7], d2n
 pair2.strip((0, 4), d2n_y, (bottom2[7][0],))
 pair2.strip((2,), d2p_y, (bottom2[8][0],))
 
+# Mirror each dummy's short across the output risers with a VDD line: on the supply end of stage
+# one's other load, and from the rail for stage two, whose neighbouring end is inside its load
+(x, y_low), (_, y_high) = load1[2]
+stack(x, y_low, 1, 3)
+vline("metal3", x, y_low - D1N_VDD_STUB, y_high)
+(x, _), (_, y_high) = load2[6]
+via(2, x, vdd_rail_y)
+vline("metal3", x, vdd_rail_y - D2N_VDD_STUB, y_high)
+hline("metal2", d2p_y, 54.0, 54.0 + D2P_EXTENSION)
+
 
 # Storage capacitors as a matched pair, the axis of the latch between them
 AXIS = 74.7
 CAP_Y = 4.6
-cap_exits = []
-for left in (AXIS - 18.1, AXIS + 1.1):
+cap_exits, cap_tabs = [], []
+for left, tab in ((AXIS - 18.1, AXIS - 1.0), (AXIS + 1.1, AXIS + 1.0)):
     place("cmim", left, CAP_Y, w="17u", l="17u")
     middle = left + 8.5
-    rect("metal5", middle - 0.5, CAP_Y - 0.6, middle + 0.5, CAP_Y - 2.0)
-    via(4, middle, CAP_Y - 1.7)
+    rect("metal5", tab - 0.5, CAP_Y - 0.6, tab + 0.5, CAP_Y - 2.0)
+    via(4, tab, CAP_Y - 1.7)
     rect("topmetal1", middle - 0.82, CAP_Y + 16.0, middle + 0.82, CAP_Y + 20.6)
     rect("metal5", middle - 0.45, CAP_Y + 19.2, middle + 0.45, CAP_Y + 20.4)
     square("topvia1", middle, CAP_Y + 19.9, 0.42)
     via(4, middle, CAP_Y + 19.45)
     square("metal4", middle, CAP_Y + 19.45, 0.4)
     cap_exits.append(middle)
-for middle, top_name, bottom_name in zip(cap_exits, ("OUTP", "OUTN"), ("D2P", "D2N")):
+    cap_tabs.append(tab)
+for middle, tab, top_name, bottom_name in zip(cap_exits, cap_tabs, ("OUTP", "OUTN"), ("D2P", "D2N")):
     label("topmetal1", top_name, middle, CAP_Y + 18.0)
-    label("metal5", bottom_name, middle, CAP_Y - 1.2)
+    label("metal5", bottom_name, tab, CAP_Y - 1.2)
 
-# Stage two outputs to the bottom plates on Metal4 below the capacitors
-for strip_y, riser_x, bus_y, middle in ((d2p_y, 54.0, 2.0, cap_exits[0]), (d2n_y, 53.0, 1.3, cap_exits[1])):
-    hline("metal2", strip_y, pair2.cols[2], riser_x)
+# Stage two outputs to the bottom plates on Metal4 below the capacitors. The bottom-plate tabs sit
+# beside the axis and the bus heights differ by half the strip pitch, so both routes are of one length.
+for strip_y, riser_x, bus_y, tab in ((d2p_y, 53.0, 2.0, cap_tabs[0]), (d2n_y, 54.0, 1.375, cap_tabs[1])):
+    hline("metal2", strip_y, pair2.cols[2], 54.0)
     via(2, riser_x, strip_y)
     vline("metal3", riser_x, strip_y, bus_y)
     via(3, riser_x, bus_y)
-    hline("metal4", bus_y, riser_x, middle)
-    vline("metal4", middle, bus_y, CAP_Y - 1.7)
+    hline("metal4", bus_y, riser_x, tab)
+    vline("metal4", tab, bus_y, CAP_Y - 1.7)
 
 # Latch: PMOS row on the VDD rail, NMOS row under the VSS rail, tracks between
 LATCH_P = 35.0
@@ -500,12 +520,13 @@ LATCH_N = latch_tracks[-1] + 0.89
 latch_vdd_y, latch_vss_y = LATCH_P - 4.8, LATCH_N + 4.8
 
 # Give P and R one track, and OA and OB two tracks between VSS shields, so that each side of the
-# StrongARM sees the same neighbours; its offset follows the balance of these nodes closely.
+# StrongARM sees the same neighbours; its offset follows the balance of these nodes closely. OAB and
+# OBB sit on the far end of the other side's track, each beside the other regeneration node.
 tracks = {}
-for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "R", "QB"), ("CLKB",), (), ("OA", "SETS"), ("OB", "OAB"), (),
-                          ("FIREB", "OBB"), ("SETR",))):
+for n, nets in enumerate((("CLK", "S", "Q"), ("EN", "P", "R", "QB"), ("CLKB", "SETS"), (), ("OA", "OBB"),
+                          ("OB", "OAB"), (), ("SETR",), ("FIREB",))):
     tracks.update({net: latch_tracks[n] for net in nets})
-tail = ("pmos", 8, 0.13, 2, ["VDD", "S", "VDD"], ["FIREB"], "L")
+tail = ("pmos", 8, 0.13, 2, ["VDD", "S", "VDD"], ["FIREB"], "B")
 p_half = [("pmos", 4, 0.5, 1, ["P", "S"], ["OUTP"], "L"), ("pmos", 6, 0.8, 2, ["OA", "P", "OA"], ["OB"], "L"),
           ("pmos", 1, 0.13, 1, ["OAB", "VDD"], ["OA"], "L"), ("pmos", 1, 0.13, 1, ["SETR", "VDD"], ["OAB"], "L")]
 p_clock = [("pmos", 4, 0.13, 2, ["FIREB", "VDD", "FIREB"], ["CLKB", "EN"], "LR"), ("pmos", 1, 0.13, 1, ["CLKB", "VDD"], ["CLK"], "L")]
@@ -524,13 +545,28 @@ latch_right = max(entry[0] for entry in latch_low + latch_high) + 3.0
 ntap(latch_left, latch_vdd_y - 0.18, latch_right, latch_vdd_y + 0.18)
 rect("nwell", latch_left - 0.4, latch_vdd_y - 0.6, latch_right + 0.4, LATCH_P + 0.31)
 ptap(latch_left, latch_vss_y - 0.18, latch_right, latch_vss_y + 0.18)
+
+# Shield on Metal5 as well as Metal2, because the NMOS drops join each net's track on Metal5
 shield_x = latch_left - 0.5
 for n in (3, 6):
     hline("metal2", latch_tracks[n], shield_x, latch_right)
-    via(2, shield_x, latch_tracks[n])
+    hline("metal5", latch_tracks[n], shield_x, latch_right)
+    stack(shield_x, latch_tracks[n], 2, 5)
 vline("metal3", shield_x, latch_tracks[3], latch_vss_y)
 hline("metal1", latch_vss_y, shield_x, latch_left, 0.26)
 stack(shield_x, latch_vss_y, 1, 3)
+
+# Run FIREB to the mirror image of its clock gate end, so that it crosses the drops of OA and OB alike
+fireb_left = min(x for x, _ in latch["FIREB"])
+for metal in ("metal2", "metal5"):
+    hline(metal, latch_tracks[8], fireb_left, 2 * AXIS - fireb_left)
+
+# Run SETS from its inverter to where SETR starts, so that both set lines cross the drops of OA and OB
+setr_left = min(x for x, _ in latch["SETR"])
+for metal, row_y in (("metal2", LATCH_P), ("metal5", LATCH_N)):
+    sets_left = min(x for x, y in latch["SETS"] if abs(y - row_y) < 0.5)
+    hline(metal, latch_tracks[2], setr_left, sets_left)
+
 for net, name in (("CLK", "CLK"), ("EN", "LATCH_EN"), ("Q", "DEC"), ("QB", "DECB")):
     label("metal3", name, *latch[net][0])
 
@@ -647,6 +683,16 @@ stack(vss_x, low_ends[22][1], 1, 3)
 vline("metal3", vss_x, low_ends[22][1], pair_tap_y)
 stack(vss_x, pair_tap_y, 1, 3)
 
+# Shield the pair strips from the VDD rail with a VSS line under it
+shield_y = vdd_rail_y - 0.85
+hline("metal2", shield_y, pair_dummies[0].x0, AXIS - 20.06)
+via(2, vss_x, shield_y)
+
+# Shield the left capacitor from the VDD riser with a VSS line, the mirror image of the VSS riser
+# beside the right capacitor
+via(2, AXIS - 20.06, shield_y)
+vline("metal3", AXIS - 20.06, 10.5, latch_vdd_y - 0.2)
+
 # VR capacitor above the stage one loads, its top plate on VR
 C3_X, C3_Y = 1.9, 44.1
 place("cmim", C3_X, C3_Y, w="20u", l="20u")
@@ -668,7 +714,7 @@ vline("metal3", C3_X - 1.1, C3_Y + 0.5, BIAS_Y - 1.17)
 stack(C3_X - 1.1, BIAS_Y - 1.17, 1, 3)
 
 # VDD: the load rail, up the left of the capacitors to the latch and the level shifter
-vdd_x = 55.5
+vdd_x = 53.8
 hline("metal2", vdd_rail_y, bottom2[9][0] + 1.0, vdd_x, 0.6)
 via(2, vdd_x, vdd_rail_y)
 vline("metal3", vdd_x, vdd_rail_y, shift_tracks[4])
