@@ -216,3 +216,60 @@ says.
      - minor
      - The input must hold over that half cycle.
      - the datasheet's timing section
+
+The built specification was read again with the whole CI run, the extracted comparator and the typed-out
+DAC netlist, and the plan for the drawn DAC was read against the kit's rules. The rows below are the
+findings that the drawn DAC and the redrawn core answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The mirrored nets of the extracted comparator carried unequal wiring (D2P 12.1 fF against D2N
+       14.0 fF, D1P 7.5 fF against D1N 8.9 fF) and up to 3.5 times unequal coupling to VDD, so a supply
+       step between auto-zero and a decision reached each pair as a differential signal.
+     - minor
+     - D1P and D1N, and D2P and D2N, are drawn with equal wiring, now within 0.02% in capacitance and
+       0.07% in coupling to VDD. That brought out a systematic offset of +0.58 mV from the latch, whose
+       clock FIREB coupled 319 aF into OA and 640 aF into OB, so OA and OB are drawn with mirrored
+       wiring too, within 1% to FIREB, VDD and VSS.
+     - ``make wiring`` (D1 and D2 within 2%); offset_az and decision_time on the redrawn core; the design
+       notes (Mirrored wiring of the core, Mirrored wiring of the latch)
+   * - R2
+     - The DAC netlist listed 32 dummy units a side, but one ring around a 32 x 32 core holds 132, so
+       the drawn array could not have its dummy ring.
+     - serious
+     - ``cells/cdac_gen.py`` lists 132 dummies a side with both plates on VSS, and the layout draws the
+       ring around each core.
+     - lvs of ``signoff/cdac.toml``; the cdac_dnl row
+   * - R4
+     - The pending list and the design notes cited two branches that are not in the repository, so
+       their attempts could not be repeated from it.
+     - minor
+     - Each attempt is described in the design notes by the change made to the cell or its generator,
+       and the level shifter attempt by the commit that holds it (52d5597, reverted in 413f53a). The
+       driver change waits for the sampler's redesign, which moves the same start of tracking.
+     - the design notes (Bottom plates above VDD at the start of tracking, Bottom plates below VSS in
+       the trials, Level shifter gate overshoot); CI CPU seconds in the README
+   * - L2
+     - A weight read as the top plate's step times its total capacitance includes the top-plate
+       parasitic, and a per-bit limit of 0.1 LSB still allows 0.3 LSB at mid-scale.
+     - serious
+     - The cdac_dnl row limits the largest DNL at the major transitions from weights normalised to
+       their sum, and the parasitic is printed on its own against 655 fF.
+     - rows cdac_dnl, cdac_cp_p, cdac_cp_n and cdac_cp_difference (``benches/cdac_weights.sp``); dnl
+       over its ten draws on the extracted DAC
+   * - L3
+     - Two dummy MIMs at a 3.8 um pitch are 1.8 um apart, and a TopMetal1 route between them needs
+       2.84 um (TM1.a, MIM.e), so the top plates could not leave through the ring on TopMetal1.
+     - serious
+     - Each row's TopMetal1 strip reaches a TopVia2, and TopMetal2 stubs and a spine over the dummy
+       column carry the top plate over the ring. The dummies' TopMetal1 is tied to VSS through TopVia1
+       beyond the ring's corners. TopMetal2 sets the pitch at 4.0 um.
+     - drc of ``signoff/cdac.toml``

@@ -1,4 +1,4 @@
-# Capacitor DAC layout: two mirrored common-centroid arrays of 2 x 2 um cap_cmim units, each with a dummy ring
+# Capacitor DAC layout
 
 import klayout.db as db
 
