@@ -2,10 +2,9 @@ eggzero power at 1 MS/s
 .include ../cells/eggzero.spice
 .include ../build/logic/sar_control_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-* Cap the time step at 0.2 ns: the gate-level netlist stops with a too-small time step
-* at longer steps. Use gear, because trapezoidal integration stops with a too-small time
-* step at 1.1 us on the drawn DAC.
-.option method=gear reltol=1e-3 klu
+* Cap the time step at 0.1 ns: the gate-level netlist stops with a too-small time step
+* at longer steps, and on the drawn DAC and redrawn core at 0.2 ns as well.
+.option method=trap reltol=1e-3 klu
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {vdd}
@@ -61,7 +60,7 @@ Cdone done 0 10f
 .control
 set num_threads=1
 save vdd vddhv refp refn ibias clk vvdd#branch vvddhv#branch vrefp#branch vrefn#branch vclk#branch
-tran 0.2n 1300n
+tran 0.1n 1300n
 
 * write pin voltages and delivered currents for the post script
 * A source's branch current flows into its positive node, so the delivered current is its negative.

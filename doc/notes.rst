@@ -71,6 +71,14 @@ Tracking spread
 With 64 um of bit 9 switch per side the spread of the differential time constant over the input range
 was 0.119 ns at slow_hot, over the 0.1 ns budget. 96 um per side gives 0.091 ns.
 
+The drawn DAC's bottom plates carry about 2.1 fF a unit to VSS (1,068 fF on BP9, from the Metal5 plates
+and the VSS shields beside them), which the schematic did not have, and the sign-off run of commit
+0099db4 read 0.106 ns at slow_hot. On the sampler bench at slow_hot, the switches and dummies of bits 9
+to 4 made 1.2, 1.3 and 1.4 times wider read 0.0946, 0.0904 and 0.0868 ns, and the small bits 3 to 0 and
+T made 1.2 times wider alone read 0.1058 ns, so the small bits play no part. The design takes 1.3 (bit 9
+at 62.4 um), with tracking_tau 2.01 ns and sampler_shifters 3.23 ns at slow_hot and hv_gate_max
+unchanged at 3.738 V at fast_hot (``signoff sim`` of the sampler bench at every corner).
+
 Sampler bench start-up
 ----------------------
 Charge sharing at start-up and the 1.4 us pole of the VCM divider left VCM 75 mV low and drifting, which
@@ -660,16 +668,34 @@ With all of these the sign-off run of commit ee3d86a took 8,907 CPU seconds agai
 6.686 ns, from the integration method), power (102.42 uW against 100.36 uW, likewise) and offset_raw
 (-3.03 mV against -3.05 mV at tt, from the coarser raw search step).
 
+Floating plates beside each other in the drawn DAC
+--------------------------------------------------
+The six bit lines under each centre column run side by side for 128 um on Metal3, 0.43 um apart, so the
+small bits couple more to each other than to their own units. The extraction puts 26.6 fF between BP0
+and BP1, 43.5 fF between BP1 and BP2 and 10.4 fF between BP0 and BPT, against a unit of 6.4 fF and 4.3 fF
+from BP0 to VSS (``signoff extract signoff/cdac.toml cdac`` at commit 0099db4). While the drivers hold
+the plates the couplings cost nothing, because every line is driven. While a plate floats, at the start
+of tracking and after it, it follows its neighbours. The conversion bench at tt read plate_excursion
+0.304 V, with BP0 at 1.504 V and BN0 at -0.251 V, against 0.229 V with the schematic DAC (bn5 at 1.429
+V), and 0.261 V at fast_hot against 0.161 V (``signoff sim`` of the conversion bench, commits 9f80d16 and
+208f59b). The codes stay exact. The row was already missed at its corners, and the fix that its pending
+entry names, a start of tracking that leaves no plate floating, removes this path as well, so the
+lines were not spread apart.
+
 Power bench on the drawn DAC
 ----------------------------
-With the extracted DAC in place, the power deck under trapezoidal integration at reltol 1e-3 with KLU
-stopped with a too-small time step at 1.108 us, at the start of the second conversion's tracking, with
-ngspice naming node vdd. The same deck without KLU stopped at the same instant, and at reltol 1e-4 with
-KLU it stopped at 1.143 us. A time step capped at 0.1 ns instead of 0.2 ns ran through and read 106.91 uW
-in 625 CPU s. Gear at reltol 1e-3 with KLU and the 0.2 ns cap ran through and read 107.61 uW in 501 CPU
-s, so the deck now uses it. Each run was ``signoff sim`` of the power bench at tt on the cells of the
-working tree after commit a5b37be. The power rose from 102.4 uW, mostly from the 337 fF of bit-line
-coupling that each top plate now carries and that switches with the plates.
+With the extracted DAC in place, the power deck under trapezoidal integration at reltol 1e-3 with KLU and
+its time step capped at 0.2 ns stopped with a too-small time step at 1.108 us, at the start of the
+second conversion's tracking, with ngspice naming node vdd. The same deck without KLU stopped at the same
+instant, and at reltol 1e-4 with KLU it stopped at 1.143 us. Gear at reltol 1e-3 with KLU ran through
+(107.61 uW, 501 CPU s), and trapezoidal integration with the step capped at 0.1 ns ran through as well
+(106.91 uW, 625 CPU s). Each of these was ``signoff sim`` of the power bench at tt on the working tree
+after commit a5b37be. With the redrawn core (commit 0099db4) gear with the 0.2 ns cap stopped at 0.501
+us in the sign-off run, with and without KLU, while a cap of 0.1 ns ran through both under trapezoidal
+integration with KLU (107.27 uW, 657 CPU s) and under gear (107.54 uW, 665 CPU s). The deck now takes
+trapezoidal integration with the 0.1 ns cap, the one setting that ran through on both cores. The power
+rose from 102.4 uW, mostly from the bottom-plate capacitance of the drawn DAC (about 2 fF a unit to
+VSS) and the 337 fF of bit-line coupling that each top plate carries, which switch with the plates.
 
 Ideal quantizer SNDR
 --------------------

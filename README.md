@@ -13,11 +13,18 @@ SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
               |                     |    |                       |
  VINP ---[sampler: hv bottom-plate ]--[cdac p: 512..1,1 Cu]--top_p--+
  VINN ---[switches + level shifters]--[cdac n: 512..1,1 Cu]--top_n--+--[preamp + OOS]--[StrongARM + SR]--> dec
+              |                         (drawn, extracted)        |     (comparator core: drawn, extracted)
               |      phi_s, phi_top       ^  bottom plates        |        phi_az            ^ en   |
               |                           |                       VCM                        |      |
               +------------[dac_driver: inverters REFP/REFN]<--up, dn, drv----[sar_control]<-+
                                                                         CLK, RST_N --> DATA[9:0], DONE
 ```
+
+Two blocks are drawn and signed off extracted: the comparator core (`layout/comparator.py`) and the
+DAC (`layout/cdac.py`), each in a configuration of its own (`signoff/comparator.toml`,
+`signoff/cdac.toml`). Every bench that holds either block simulates its extracted netlist. The sampler,
+the top-plate clamps and the DAC drivers are schematics, and the routes between blocks carry estimated
+wire loads.
 
 ## Results
 
@@ -85,9 +92,9 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
 | `cells/` | one SPICE subcircuit a block; `cdac`, `dac_driver` and the top level `eggzero` are typed out by the scripts beside them |
 | `rtl/` | `sar_control.sv` |
 | `model/` | the real-number model and its bench (`doc/model.rst`) |
-| `layout/` | the comparator core's layout script and its picture |
+| `layout/` | the comparator core's and the DAC's layout scripts, and the script that draws their pictures |
 | `benches/` | ngspice decks and the conversion command bench, the co-simulation wrapper and the offset search |
-| `tools/` | product measurements: code error, average power, decision time, gate-level netlist writer |
+| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, gate-level netlist writer |
 | `tests/` | unit tests of the measurements, the logic testbenches, planted faults |
 | `flow/` | synthesis script and the stock OpenROAD flow set-up |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
