@@ -63,8 +63,8 @@ TopMetal1 strip a row, joined on TopMetal2 over the dummy column nearest the axi
 mid-height on the axis (TOPP, TOPN). VSS shields on Metal4 and Metal5 fill the gaps between rows, so the
 bit lines couple to their top plate almost only beside their own units.
 
-The extracted arrays give these figures (``signoff run signoff/cdac.toml``, commit a5b37be, no
-mismatch):
+The extracted arrays give these figures (``signoff run signoff/cdac.toml``, commit a5b37be, and the
+same figures again at commit 5b84737, no mismatch):
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ Operating conditions
 At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
 source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
 part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
-3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit ee3d86a), against the project's 3.6 V
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 5b84737), against the project's 3.6 V
 limit, which stays open in ``signoff/pending``.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
@@ -261,11 +261,14 @@ drivers reach the reset code.
 Performance
 -----------
 
-The figures below are from the sign-off run of commit ee3d86a: ``.ci/run`` in a clean clone with an empty
+The figures below are from the sign-off run of commit 5b84737: ``.ci/run`` in a clean clone with an empty
 HOME, which runs ``make test``. A limit is a maximum of the magnitude unless it says "at least". A
 corner named in the table is the worst one of those that the row covers. "Extracted core" means that
-the bench ran the comparator's extracted netlist, "schematic" that it ran no comparator, and "model"
-that the figure comes from the real-number model with its parameters from block benches at that corner.
+the bench ran the comparator's extracted netlist, "extracted DAC" that it ran the DAC's extracted
+netlist, "schematic" that it ran neither, and "model" that the figure comes from the real-number model
+with its parameters from block benches at that corner. Every bench that holds the DAC runs the drawn
+array, and the linearity and dynamic benches take the model's capacitor weights from the extracted DAC,
+with each of ten mismatch draws for the dnl and inl rows.
 Note that the sign-off report labels every eggzero row "on the schematic", because the top level is a
 schematic, even where it holds the extracted comparator.
 
@@ -282,59 +285,59 @@ The rows of the specification:
      - Source
    * - Offset after auto-zero, mean and 3 sigma (offset_az)
      - +-1.9 mV
-     - 1.125 mV (from -1.050 to 1.125 mV over the corners)
+     - -1.167 mV (from -1.167 to 0.947 mV over the corners)
      - every corner, 20 samples each
      - extracted core
    * - Offset without auto-zero, mean and 3 sigma (offset_raw, printed)
      - none
-     - -3.03 mV (from -3.74 to 3.95 mV)
+     - -3.12 mV (from -3.91 to 3.78 mV)
      - every corner, 20 samples each
      - extracted core
    * - Offset drift from -40 to 125 C (drift, stretch)
      - 1 mV
-     - 0.305 mV (from -0.539 to 0.305 mV)
+     - 0.188 mV (from -0.641 to 0.188 mV)
      - tt, slow_hot, fast_hot, 10 samples each
      - extracted core
    * - Code error, eight DC inputs from -0.9 to +0.9 FS (codes_typical)
      - 2 LSB
      - 0 LSB
      - tt
-     - transistors, extracted core
+     - transistors, extracted core and DAC
    * - Code error, the same inputs (codes)
      - 2 LSB
      - 0 LSB
      - every corner
-     - transistors, extracted core
+     - transistors, extracted core and DAC
    * - Decision time, 0.5 mV beyond the trip point after a full-scale residue (decision_time)
      - 15 ns
-     - 6.78 ns (5.49 ns at slow_cold)
+     - 7.07 ns (5.77 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DNL, capacitor weights from ten DAC mismatch runs (dnl)
      - 0.5 LSB
-     - 0.1875 LSB
+     - 0.219 LSB
      - tt, 10 samples
-     - model
+     - model, weights of the extracted DAC
    * - INL, the same weights (inl, stretch)
      - 0.5 LSB
-     - 0.156 LSB
+     - 0.202 LSB
      - tt, 10 samples
-     - model
+     - model, weights of the extracted DAC
    * - SNDR, coherent sine near Nyquist (sndr)
      - at least 57 dB
-     - 61.39 dB (SFDR 82.7 dB, ENOB 9.91 bits)
+     - 61.46 dB (SFDR 83.1 dB, ENOB 9.92 bits)
      - slow_hot
-     - model
+     - model, weights of the extracted DAC
    * - Power at 1 MS/s, every pin (power)
      - 400 uW
-     - 102.4 uW
+     - 108.9 uW
      - tt, 1.2 V, 3.3 V, 27 C
-     - transistors, gate-level logic
+     - transistors, extracted core and DAC, gate-level logic
    * - Model against transistor codes, the DC inputs (model_agreement)
      - 1 LSB
      - 0 LSB
      - every corner
-     - model and transistors
+     - model and transistors, extracted core and DAC
    * - Self-checking logic bench, failed checks (logic_bench)
      - 0
      - 0
@@ -376,35 +379,35 @@ The project's own rows, which hold the blocks to the budgets that the rows above
      - 0 LSB
      - 0 LSB
      - every corner
-     - transistors, extracted core
+     - transistors, extracted core and DAC
    * - Preamplifier gain at the latch inputs (preamp_gain)
      - at least 12
-     - 15.9 (up to 47.6)
+     - 15.9 (up to 47.7)
      - every corner, 20 samples each
      - extracted core
    * - Offset after auto-zero at 0.50 V input common mode (offset_az_high_cm)
      - +-1.9 mV
-     - 1.157 mV
+     - -1.186 mV (from -1.186 to 0.976 mV)
      - every corner, 20 samples each
      - extracted core
    * - Trip shift after ten trials at +-0.9 FS (trip_shift)
      - +-0.1 mV
-     - 0.097 mV
+     - 0.099 mV
      - fast_hot
      - extracted core
    * - Tracking time constant, worst over the input range (tracking_tau)
      - 3 ns
-     - 1.92 ns
+     - 2.01 ns
      - slow_hot
-     - schematic
+     - schematic sampler, extracted DAC
    * - Spread of the tracking time constant (tracking_spread)
      - 0.1 ns
-     - 0.091 ns
+     - 0.090 ns
      - slow_hot
-     - schematic
+     - schematic sampler, extracted DAC
    * - Delay of the sampler and clamp level shifters (sampler_shifters)
      - 5 ns
-     - 3.11 ns
+     - 3.23 ns
      - slow_hot
      - schematic
    * - Largest gate voltage on an sg13_hv device (hv_gate_max)
@@ -424,24 +427,24 @@ The project's own rows, which hold the blocks to the budgets that the rows above
      - schematic
    * - MSB trial settling to 0.25 LSB (dac_settling)
      - 20 ns
-     - 5.67 ns
-     - slow_hot
-     - schematic
+     - 9.33 ns
+     - slow_cold
+     - schematic driver, extracted DAC
    * - Lowest comparator input common mode at a latch firing (cm_low)
      - at least 0.503 V
-     - 0.5062 V
+     - 0.5064 V
      - slow_hot
-     - transistors, extracted core
+     - transistors, extracted core and DAC
    * - Highest comparator input common mode at a latch firing (cm_high)
      - 0.598 V
-     - 0.5937 V
-     - fast_cold
-     - transistors, extracted core
+     - 0.5921 V
+     - slow_cold
+     - transistors, extracted core and DAC
    * - Bottom-plate excursion beyond the rails (plate_excursion)
      - 0.1 V
-     - 0.391 V, missed
-     - slow_hot
-     - transistors, extracted core
+     - 0.448 V, missed
+     - slow_cold
+     - transistors, extracted core and DAC
 
 The drawn comparator core, in its own sign-off configuration:
 
@@ -456,7 +459,7 @@ The drawn comparator core, in its own sign-off configuration:
      - Source
    * - Decision time on the drawn core alone (decision_time)
      - 15 ns
-     - 6.79 ns (5.49 ns at slow_cold)
+     - 7.04 ns (5.74 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DRC, the kit's KLayout deck
@@ -483,12 +486,14 @@ The drawn comparator core, in its own sign-off configuration:
 The sign-off command does not take the layout rule figures, because it accepts a command bench's figures
 only where the command reads the netlist, and the script reads the drawn GDS. ``make test`` runs the same
 script with ``--check`` on the drawn core in its stead, which fails on a broken rule (``doc/layout_rules.rst``).
-It reads 8.99 um for LU.b, 0.475 um beside wide Metal2, 1.0 um beside wide Metal5, and every other class at
+It reads 8.99 um for LU.b, 0.405 um beside wide Metal2, 1.0 um beside wide Metal5, and every other class at
 the end of its search window.
 
 Every planted fault is caught in the same run. A level shifter's cross-coupled pair drawn too strong
-fails shifter_cross, bit 9 built from 511 units fails dnl, DATA loaded with the last trial bit fails
-logic_bench, and an input-device finger left off its gate line in the layout fails LVS.
+fails shifter_cross; bit 9 built from 511 units, in the DAC's netlist and in its layout alike so that
+LVS still passes, fails dnl; DATA loaded with the last trial bit fails logic_bench; an input-device
+finger left off its gate line in the comparator's layout fails LVS; and the terminating unit's via stack
+landed on the bit 1 line in the DAC's layout fails LVS of the DAC configuration.
 
 Noise
 -----
@@ -497,8 +502,8 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 is an estimate. The model takes it from a ``.noise`` run of the preamplifier at the same corner, referred
 to the input and multiplied by the square root of 2, because output offset storage subtracts the noise
 sampled at the end of auto-zero, which is uncorrelated with the noise at the decision. In the dynamic
-bench of the sign-off run of commit ee3d86a (extracted core) at slow_hot the estimate is 113.9 uV rms at
-the input (101.8 uV without the noise of the poly load resistors), so 161 uV rms with the factor,
+bench of the sign-off run of commit 5b84737 (extracted core) at slow_hot the estimate is 109.9 uV rms at
+the input (98.3 uV without the noise of the poly load resistors), so 155 uV rms with the factor,
 against a differential kT/C noise of the top plates of about 38 uV rms at 125 C, computed from the
 model's capacitances. The SNDR above (model) includes both.
 
@@ -506,19 +511,21 @@ Curves
 ------
 
 Offset after auto-zero of every mismatch sample at every corner, extracted core (offset bench, sign-off
-run of commit ee3d86a):
+run of commit ee3d86a, with the comparator's wiring before it was mirrored; the sign-off run of commit
+5b84737 reads from -1.167 to 0.947 mV):
 
 .. image:: offset_corners.png
    :alt: offset after auto-zero against corner
 
-DNL and INL of the linearity bench's tt sample 6, the sample that sets the dnl row (model, sign-off run
-of commit ee3d86a):
+DNL and INL of the linearity bench's tt sample 7, the sample that sets the dnl row (model with the
+weights of the extracted DAC; ``signoff sim signoff/eggzero.toml linearity dynamic`` at commit 5b84737,
+with the same figures as its sign-off run):
 
 .. image:: dnl_inl.png
    :alt: DNL and INL against output code
 
 Output spectrum of the dynamic bench, 4096 points, 2039 cycles of a sine at 497.8 kHz, slow_hot (model,
-sign-off run of commit ee3d86a):
+the same run):
 
 .. image:: spectrum.png
    :alt: output spectrum
@@ -536,10 +543,11 @@ Open items
 ----------
 
 Two rows are missed, and the sign-off run lists them in ``signoff/pending``. hv_gate_max is described
-under the operating conditions. plate_excursion is 0.39 V at slow_hot: when the sampling switches close,
+under the operating conditions. plate_excursion is 0.448 V at slow_cold: when the sampling switches close,
 plates that still float at REFP follow the top plate above VDD, and at trial edges plates held at REFN
-follow a dip of the top plate below VSS. The codes stay exact at every corner, but the excursion forward
-biases the driver junctions for a few nanoseconds.
+follow a dip of the top plate below VSS. In the drawn DAC the small bits' lines run side by side, so
+a floating plate also follows its neighbours. The codes stay exact at every corner, but the excursion
+forward biases the driver junctions for a few nanoseconds.
 
 Model
 -----

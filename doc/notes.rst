@@ -668,6 +668,17 @@ With all of these the sign-off run of commit ee3d86a took 8,907 CPU seconds agai
 6.686 ns, from the integration method), power (102.42 uW against 100.36 uW, likewise) and offset_raw
 (-3.03 mV against -3.05 mV at tt, from the coarser raw search step).
 
+The drawn DAC added three costs and removed none. The DAC configuration (``signoff/cdac.toml``) runs
+DRC, LVS and extraction of the array and the DAC weights deck at three corners in about 20 s of wall time
+on two jobs, 14 s of it the weights deck; ``make wiring`` reads the comparator's extracted pairs in a few
+seconds. The conversion bench at tt on the extracted DAC took 598 CPU s and 47,671 time points against
+632 s and 49,026 points on the schematic DAC at commit 208f59b, so the drawn array costs the conversion
+nothing that the time points show. The power bench needed its time step capped at 0.1 ns (note above)
+and rose to 686 s. The linearity bench (24 s) and the dynamic bench (32 s) run the model, whose cost does
+not depend on where the weights come from. The sign-off run of commit 5b84737 took 8,772 CPU seconds
+(8,686 s user and 87 s system) and 25 minutes of wall time on 8 cores, with the longest single run a
+power run at 686 s.
+
 Floating plates beside each other in the drawn DAC
 --------------------------------------------------
 The six bit lines under each centre column run side by side for 128 um on Metal3, 0.43 um apart, so the

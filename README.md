@@ -28,45 +28,50 @@ wire loads.
 
 ## Results
 
-Figures from the sign-off run of commit ee3d86a: `.ci/run` on a clean clone with an empty HOME, exit 0,
-both configurations SIGNOFF OPEN. The comparator core is drawn, and every bench that holds it simulates
-its extracted netlist with wiring capacitance; the sampler, clamps, DAC and drivers are schematics with
-estimated wire loads. `signoff/pending` lists every row that is not met, with its reason. The datasheet
-(`doc/datasheet.rst`) gives every row with its corner.
+Figures from the sign-off run of commit 5b84737: `.ci/run` on a clean clone with an empty HOME, exit 0,
+the DAC configuration SIGNOFF PASS, the comparator and converter configurations SIGNOFF OPEN. The
+comparator core and the DAC are drawn, and every bench that holds either simulates its extracted netlist
+with wiring capacitance; the sampler, clamps and drivers are schematics, and the routes between blocks
+carry estimated wire loads. The dnl, inl and sndr rows are figures of the model, whose capacitor weights
+the linearity bench takes from the extracted DAC with each of its ten mismatch draws. `signoff/pending`
+lists every row that is not met, with its reason. The datasheet (`doc/datasheet.rst`) gives every row
+with its corner.
 
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
-| offset_az | within 1.9 mV, mean and 3 sigma | 1.125 mV at fast_hot, 20 samples a corner | extracted core |
-| offset_raw (stretch) | none | -3.03 mV at tt (from -3.74 to 3.95 mV) | extracted core |
-| drift (stretch) | at most 1 mV | 0.305 mV at fast_hot, 10 samples at each of three corners | extracted core |
-| codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core, logic in Icarus |
-| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors |
-| decision_time | at most 15 ns | 6.783 ns at slow_hot | extracted core |
-| dnl | at most 0.5 LSB | 0.1875 LSB, 10 DAC mismatch samples | model |
-| inl (stretch) | at most 0.5 LSB | 0.156 LSB | model |
-| sndr | at least 57 dB | 61.39 dB at slow_hot, comparator noise an estimate from .noise | model |
-| power | at most 400 uW | 102.4 uW at tt | transistors, gate-level logic |
+| offset_az | within 1.9 mV, mean and 3 sigma | -1.167 mV at fast_hot, 20 samples a corner | extracted core |
+| offset_raw (stretch) | none | -3.12 mV at tt (from -3.91 to 3.78 mV) | extracted core |
+| drift (stretch) | at most 1 mV | 0.188 mV, 10 samples at each of three corners | extracted core |
+| codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core and DAC, logic in Icarus |
+| model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors, extracted core and DAC |
+| decision_time | at most 15 ns | 7.074 ns at slow_hot | extracted core |
+| dnl | at most 0.5 LSB | 0.219 LSB, 10 DAC mismatch samples | model, weights of the extracted DAC |
+| inl (stretch) | at most 0.5 LSB | 0.202 LSB | model, weights of the extracted DAC |
+| sndr | at least 57 dB | 61.46 dB at slow_hot, comparator noise an estimate from .noise | model, weights of the extracted DAC |
+| power | at most 400 uW | 108.9 uW at tt | extracted core and DAC, gate-level logic |
 | logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist |
-| preamp_gain (project) | at least 12 | 15.89 at fast_hot | extracted core |
-| offset_az_high_cm (project) | within 1.9 mV | 1.157 mV at fast_hot | extracted core |
-| trip_shift (project) | within 0.1 mV | 0.0966 mV at fast_hot | extracted core |
-| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5062 V, 0.5937 V | extracted core |
-| plate_excursion (project) | at most 0.1 V | 0.391 V at slow_hot, unmet | extracted core in the whole converter |
+| preamp_gain (project) | at least 12 | 15.90, lowest of the five corners | extracted core |
+| offset_az_high_cm (project) | within 1.9 mV | -1.186 mV at fast_hot | extracted core |
+| trip_shift (project) | within 0.1 mV | 0.0989 mV at fast_hot | extracted core |
+| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5064 V at slow_hot, 0.5921 V at slow_cold | extracted core and DAC |
+| tracking_spread (project) | at most 0.1 ns | 0.0904 ns | schematic sampler, extracted DAC |
+| plate_excursion (project) | at most 0.1 V | 0.448 V at slow_cold, unmet | extracted core and DAC in the whole converter |
 | hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic |
 
 The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core (6,079 um2),
-and its decision_time reads 6.786 ns at slow_hot on the drawn core alone. Every planted fault is caught.
+and its decision_time reads 7.035 ns at slow_hot on the drawn core alone. The DAC configuration passes
+DRC, LVS and capacitance extraction of the drawn DAC (279.2 x 143.8 um, 40,149 um2) and its own rows
+at tt, slow_hot and fast_cold: largest systematic DNL 0.032 LSB at fast_cold (at most 0.1), top-plate
+parasitic 523.3 fF a side (at most 655 fF) and 0.00% between the sides (at most 2%). Every planted fault is caught.
 
-Run time. The whole of `.ci/run` took 8,907 CPU seconds (8,842 s user and 65 s system, by
-`/usr/bin/time`) and 30 minutes of wall time on 8 cores at ee3d86a, under the 10,000 s budget. The
+Run time. The whole of `.ci/run` took 8,772 CPU seconds (8,686 s user and 87 s system, by
+`/usr/bin/time`) and 25 minutes of wall time on 8 cores at 5b84737, under the 10,000 s budget. The
 seconds of each bench, counted from its run folders by `tools/run_seconds.py`, are wall seconds of each
-run, which exceed its CPU seconds where the machine ran more processes than it has cores (a second job of
-two processes ran beside CI for most of it): conversion 3,951, offset 3,929, drift 798, power 508,
-decision 486 in eggzero and 479 in the comparator configuration, flow 274, leakage, sampler, DAC driver
-and level shifter 251, dynamic 39, linearity 31, 10,752 s over all benches. The longest single run was a
-conversion at 892 s, under the 20-minute limit. The conversion at fast_hot stops under KLU at 1.04 us and
-runs again with the default solver, as the bench does for any run that stops that way.
+run: conversion 3,142, offset 3,012, power 686, drift 573, decision 347 in eggzero and 346 in the
+comparator configuration, flow 209, leakage 113, sampler 60, DAC driver 52, dynamic 32, linearity 24,
+DAC weights 14, 8,615 s over all benches. The longest single run was a power run at 686 s, under the
+20-minute limit.
 
 ## Use
 
