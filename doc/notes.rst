@@ -784,3 +784,152 @@ largest systematic DNL over the major transitions read 0.028 LSB at tt (bit 8, +
 at slow_hot and 0.032 LSB at fast_cold, each top plate held 523.2 fF beyond its own units at tt, 186.1
 fF of it to no bit line, and the two sides differed by less than 0.001%. These agree with the estimate
 from the extracted couplings above (0.033 LSB, 523.3 fF).
+
+VB regulator
+------------
+The bootstraps of the input switches charge their boost capacitors to VB, which
+``cells/vb_regulator.spice`` makes from VDDHV. The error amplifier is an hv PMOS pair with an NMOS
+mirror load, fed 0.4 uA from a 5.9 MOhm rhigh bias resistor on VDDHV, so it needs no start-up pulse and
+a later power-down can open that one branch. It compares REFP, which sees only a gate, with the tap of
+eleven like rhigh units (five above, six below), so VB settles at 11/6 of REFP, 1.925 V. Its output
+drives an NMOS with 100 kOhm of source degeneration, whose current flows through two PMOS diodes, and
+the pass PMOS mirrors the upper diode eight times. A series 1.9 MOhm and 1.2 pF from the amplifier
+output to VSS makes the loop an integrator with a zero, so VB holds its average to within a few
+millivolts at every load, and 20 pF of cap_cmim on VB carries the charge that the boost capacitors take
+back at the start of each hold. An NMOS with its gate on VDD and its source on VB pulls the pass gate
+down only while VB is below VDD less a threshold, which speeds the first part of the start-up. Every
+device is sg13_hv.
+
+The bench (``benches/vb_regulator.sp``) ramps VDDHV from 0 in 1 us with conversions running from the
+start. A fixture of ideal switches stands in for the two bootstraps: each 7 pF boost capacitor sits on
+VB for 0.9 us of each 1 us, and in tracking its bottom plate is lifted to 0.79 V and its top plate
+meets a 0.6 pF gate line, which takes 1.5 pC a side at VB = 1.92 V, the charge of a bootstrap at the
+top of the input range. The conversions stop at 25 us, so the load falls from 3 uA to none, and the
+response of VB to that step stands in for the phase margin, because the loop closes inside the cell
+and the bench cannot break it. The figures below come from ``signoff sim`` of the vb_regulator bench
+at each corner on the circuit of commit f9504f5. VB is taken over the five conversions before the step,
+start-up is the last time VB leaves 1% of the settled ripple (compared conversion by conversion with
+the last one), and the supply current includes the 3 uA of the boost capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VB low (V)
+     - VB high (V)
+     - Start-up (us)
+     - Overshoot (%)
+     - Step settling (us)
+     - VDDHV current (uA)
+     - Gate, drain max (V)
+   * - tt
+     - 1.862
+     - 1.952
+     - 3.07
+     - 0.03
+     - 6.05
+     - 5.20
+     - 1.53, 2.70
+   * - slow_hot
+     - 1.874
+     - 1.960
+     - 7.20
+     - 2.49
+     - 7.09
+     - 5.11
+     - 1.43, 2.56
+   * - slow_cold
+     - 1.868
+     - 1.954
+     - 5.91
+     - 0.75
+     - 8.98
+     - 4.59
+     - 1.54, 2.65
+   * - fast_hot
+     - 1.859
+     - 1.954
+     - 3.61
+     - 3.16
+     - 3.60
+     - 6.53
+     - 2.20, 2.55
+   * - fast_cold
+     - 1.849
+     - 1.944
+     - 2.16
+     - 0.02
+     - 4.78
+     - 5.57
+     - 1.66, 2.74
+
+The average VB reads 1.925 to 1.926 V, and the ripple is about 90 mV peak to peak, set by the 3 pC
+that the two boost capacitors take back from 34 pF at each reconnection. A run of the bench took 2.4
+to 3.7 CPU seconds (``/usr/bin/time`` on ``signoff sim``, one corner a run).
+
+The loop gain was also taken by hand on a copy of the cell, outside the repository, in which the gate of
+XINFB sits on its own node, joined to the tap through 1 MH and driven through 1 F by an ac source, so
+the loop gain is -v(feedback)/v(sense). VB carried 14 pF for the boost capacitors in hold, or none for
+tracking, with 3 uA of average load or none. In hold the phase margin reads 66.5 to 73.4 degrees with
+the load and 63.3 to 73.5 degrees without it, over the five corners, and the crossover lies between
+144 and 824 kHz. With the boost capacitors off VB the crossover rises to as much as 1.40 MHz and the
+margin falls to 54.1 degrees at fast_cold with the load (59.6 at slow_cold, 63.1 or more elsewhere). A
+bootstrap is off VB for only 0.1 us of each conversion, less than one period of the crossover, so the
+hold figures govern, and the load step shows at most 3.2% of overshoot.
+
+VB regulator start-up and loop
+------------------------------
+The first cut had 0.49 uA in a divider of nine units (VB = 1.8 REFP), 300 kOhm of degeneration and
+0.8 pF with 1.9 MOhm. It met the VB window at tt, but VB took 8.7 us to settle and the load step
+overshot by 27.9% (bench at tt). When the conversions stop, the stage's current falls to the divider's
+alone, its transconductance roughly halves against the degeneration, and the crossover moves onto
+the zero. A divider of 1 uA, 200 kOhm and 1.2 pF brought the overshoot to 0.33% at tt, but start-up took
+13.7 us at slow_cold. The integrating capacitor charges from 0 V at power-up with the amplifier's tail
+current alone, and the degeneration needs a large swing of the amplifier output for the start-up
+current, all of which the capacitor then has to give back. 100 kOhm of degeneration halves that swing
+and brought start-up to 5.8 us at slow_cold.
+
+With nine units the ripple reached down to 1.814 V at fast_cold, 14 mV from the limit, while its top
+stayed 76 mV below 2.0 V. Eleven units with the tap at six (11/6 of REFP) moved VB up by 35 mV and
+leaves at least 49 mV to the lower limit and 40 mV to the upper one.
+
+With one diode above the degenerated NMOS, its drain sat near VDDHV less one threshold at low current,
+and the bench read 3.07 V of drain-source at fast_hot. A cascode with its gate on VDD removed that, but
+it squeezed the NMOS at VDD 1.08 V and start-up took 12.3 us at slow_cold. A second PMOS diode in
+series (XSTACK) lowers the drain by a threshold instead. With its bulk on VDDHV its gate-bulk voltage
+reached 3.07 V at fast_hot while the stage drew its start-up current, so its bulk is tied to its own
+source, and the largest gate voltage of the block is now 2.20 V.
+
+A compensation of 1.4 MOhm and 1.6 pF gave at least 60.9 degrees in every case of the hand analysis,
+tracking included, but start-up took 12.5 us at slow_cold, and 1.6 MOhm with 1.4 pF took 9.97 us, both
+for the slow charge of the larger capacitor. The design keeps 1.9 MOhm and 1.2 pF.
+
+Two attempts to print a phase margin from the bench failed. Driving REFP with an ac source and taking
+the loop gain as FEEDBACK/(REFP - FEEDBACK) assumes that the pair answers only to the difference, but
+REFP reaches the tap through the gate capacitances of the pair, and in the first cut the ratio of tap
+to VB read -45 degrees at 1 MHz and rose above 0 dB at 2.5 MHz (hand run at tt). The ideal switches of the fixture also keep no state in
+an .ac analysis: taking the boost capacitors off VB did not move the crossover by a hertz. The bench
+therefore gives the load-step overshoot.
+
+In the first bench the switches were all open at the operating point, so each bottom plate floated to
+0.41 V and was grounded 2 ns later, which pulled VB to -0.18 V. The hold phase now starts at time 0.
+
+Sampler distortion bench
+------------------------
+``benches/sampler_distortion.sp`` drives a coherent sine of 15 cycles in 32 conversions (468.75 kHz) at
+0.95 of full scale differential and 0.55 V common mode from 50 Ohm on each side through the sampler,
+the top-plate clamps and the DAC, with the converter's phases on a 14 MHz clock (top plates released at
+cycle 3 rising, 107 ns of tracking). No comparator, logic or driver is present. A fixture of ideal
+switches puts every bottom plate of both sides on 0.55 V from cycle 4 rising to the next cycle 1
+rising, so the top-plate difference is the sampled input times a constant, and the deck writes it at
+800 ns of each conversion. ``tools/sampler_distortion.py`` places the samples on the code scale and
+takes the SFDR with ``tools/fft.py``. The sampler instance stands on one line, so you can swap in the
+bootstrapped sampler by changing its ports there.
+
+At slow_hot (``signoff sim`` of the sampler_distortion bench on the working tree that adds it, with the
+cells of commit f9504f5) the SFDR
+reads 91.70 dB and the SNDR 91.48 dB, with the largest spur at the third harmonic, and the top plates
+stay between 0.089 and 1.014 V. The run took 72 to 96 CPU seconds in three runs on a shared machine
+(``/usr/bin/time``), with 21,415 time points, so it stays in ``signoff/eggzero.toml`` at slow_hot alone.
+With the time step capped at 2 ns instead of 10 ns, a hand run of the same deck read 91.64 dB. The
+measure of each read keeps about seven digits, about 0.1 uV, which is far below the 70 dB row.

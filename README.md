@@ -99,7 +99,7 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
 | `model/` | the real-number model and its bench (`doc/model.rst`) |
 | `layout/` | the comparator core's and the DAC's layout scripts, and the script that draws their pictures |
 | `benches/` | ngspice decks and the conversion command bench, the co-simulation wrapper and the offset search |
-| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, gate-level netlist writer |
+| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, sampler SFDR, gate-level netlist writer |
 | `tests/` | unit tests of the measurements, the logic testbenches, planted faults |
 | `flow/` | synthesis script and the stock OpenROAD flow set-up |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
