@@ -784,3 +784,138 @@ largest systematic DNL over the major transitions read 0.028 LSB at tt (bit 8, +
 at slow_hot and 0.032 LSB at fast_cold, each top plate held 523.2 fF beyond its own units at tt, 186.1
 fF of it to no bit line, and the two sides differed by less than 0.001%. These agree with the estimate
 from the extracted couplings above (0.033 LSB, 523.3 fF).
+
+Bootstrapped input switch
+-------------------------
+Each side's sampling switches now share a gate line of their own, driven by cells/bootstrap.spice. In
+hold, XOFF holds the gate line at VSS and the 7.5 pF boost capacitor is charged to VB through XCHARGE,
+with its lower plate on VSS. When PHI_S rises, XKICK pulls the gate of XPASS down to the lower plate,
+XPASS places the capacitor on the gate line, and XINPUT then lifts the lower plate to the input. Every
+device is sg13_hv, no node of the bootstrap sees VDDHV, and the dummies' gates swing to VB from an
+inverter inside the bootstrap. The sampler's VDDHV port is gone and VB is a new port. The switches are
+1.8 times their former width.
+
+The figures below come from ``signoff sim signoff/eggzero.toml sampler -j 2`` at commit bd5c335, with
+VB fed from 1.9 V through the 20 kOhm and 5 pF stand-in for the regulator. The bench starts in hold,
+tracks through the seven points (each side from 0 V to 1.05 V), holds for the rest of a 1 us conversion
+with the inputs at 0 V and 1.05 V, and tracks once more for 107 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - tracking tau (ns)
+     - 1.202
+     - 1.900
+     - 1.202
+     - 1.268
+     - 0.861
+   * - tracking spread (ns)
+     - 0.0103
+     - 0.0247
+     - 0.0134
+     - 0.0097
+     - 0.0046
+   * - gate-source voltage in tracking (V)
+     - 1.63 to 1.82
+     - 1.61 to 1.88
+     - 1.66 to 1.83
+     - 1.57 to 1.81
+     - 1.62 to 1.77
+   * - droop (%)
+     - 0.01
+     - -2.36
+     - -0.42
+     - -0.13
+     - 0.32
+   * - turn-on (ns)
+     - 3.06
+     - 4.36
+     - 3.65
+     - 3.23
+     - 2.31
+   * - gate line to VSS (V)
+     - 2.773
+     - 2.792
+     - 2.796
+     - 2.734
+     - 2.745
+   * - hold gate-source voltage (mV)
+     - 1.3
+     - 1.9
+     - 1.6
+     - 1.9
+     - 12.4
+   * - VB at the start of tracking (V)
+     - 1.870
+     - 1.863
+     - 1.862
+     - 1.872
+     - 1.874
+   * - largest bootstrap device voltage (V)
+     - 2.859
+     - 2.856
+     - 2.882
+     - 2.793
+     - 2.838
+   * - VB current (uA)
+     - 4.87
+     - 5.24
+     - 5.46
+     - 5.09
+     - 4.84
+
+A negative droop means that the gate-source voltage was still rising 5 ns after PHI_S rose, because the
+lower plate settles through XINPUT from about -0.35 V. With the source at 1.8 V, tracking_tau reads
+1.927 ns at slow_hot and 1.219 ns at slow_cold and turn-on 4.59 and 3.77 ns. With the source at 2.0
+V, the gate line reaches 2.821 V at fast_hot and 2.831 V at fast_cold, and the largest voltage across a
+bootstrap device is 2.924 V at fast_cold, under the sg13_hv model's 3.0 V. hv_gate_max now judges the
+PHI_TOP level shifter alone, which sets it at 3.738 V (fast_hot), while the sampling gate stays at or
+below 2.83 V.
+
+The input current, averaged over the 1 us conversion of the bench with the input held, is 1.39 uA on the
+side at 0 V and 1.71 uA on the side at 1.05 V at tt (2.24 uA at slow_cold). It is the charge that the
+bootstrap and the switch channels take from the input through the 50 Ohm source, and it excludes the
+DAC's own sampling charge, which depends on the previous code. The VB current is about 5 uA, which
+would drop 0.1 V across the stand-in's 20 kOhm in steady state. The bench runs one conversion from
+the operating point, so VB reads 1.86 V or more.
+
+- Boost capacitor drained in hold. In the first version, XPASS's gate followed the lower plate below VSS
+  when PHI_S fell, so XPASS stayed on in hold and VB fed VSS through XCHARGE, XPASS and XOFF. VB fell to
+  0.94 V and drew 29 uA on average (tt). XLIFT now holds the gate of XPASS at VB whenever the gate line
+  is low, and the lower plate is grounded only once the dummy drive is high, which takes the VB current
+  to 3.3 uA.
+- Slow turn-on through a level shifter at VB. The existing level shifter run from VB, which turned
+  XKICK and XLIFT, rose 4.5 ns late at tt, and turn-on read 6.6 ns. XKICK is now driven from PHI_S
+  at VDD and the shifter is gone. Turn-on read 3.3 ns at tt.
+- Slow turn-off at slow_hot. XPASS stays on while XOFF pulls the gate line down, so XOFF drains the boost
+  capacitor as well, and the gate line was still at 0.74 V 5 ns after PHI_S fell. Each attempt below
+  was run by hand at slow_hot on the sign-off deck of the sampler bench with the cell changed, and
+  gives the hold gate-source voltage and turn-on. With the former switch widths, XPASS at 8 um and
+  XRELEASE at 1 um read 0.087 V and 5.0 ns. Adding XOFF at 40 um and XINPUT at 20 um read 0.0064 V and
+  4.95 ns, and the same with XPASS at 12 um 0.025 V and 3.85 ns. With the switches at 1.8 times width, a
+  384 fF capacitor from HOLD to the gate of XPASS, to kick it on both edges, read 0.0043 V but turn-on
+  5.26 ns and a tracking spread of 0.057 ns, because the gate of XPASS then lags the input steps. XLIFT
+  at 1 by 0.6 um and XKICK at 16 um read 0.008 V and 4.35 ns, which the design keeps.
+- Tracking time constant. With the former switch widths the bench read 2.10 ns at slow_hot against 2
+  ns, and 1.8 times the width reads 1.90 ns.
+- Tracking spread, unmet. The differential time constant groups by input common mode (1.860 ns at
+  0.50 V, 1.883 ns at 0.55 V, slow_hot), while the points of one common mode lie within 0.002 ns. The
+  common-mode steps move VCM by about 28 mV (0.550 and 0.578 V), and the resistance of the top-plate
+  clamps follows VCM. At slow_hot the spread read 0.0293 ns with the former switch widths and 0.0248 ns
+  at 1.8 times, and the dummy sizes did not change it. A diagnostic run with the top-plate clamps made
+  three times wider read 0.0123 ns and a tracking tau of 1.12 ns, so the clamps carry about 0.8 ns of the
+  time constant and most of the spread. Reaching 0.02 ns therefore needs stronger top-plate clamps, which
+  are not part of this change. Best figure 0.0247 ns at slow_hot.
+- Hold gate-source voltage, unmet. Dummies of one quarter of the switch left the plates sampled at 0 V
+  41 mV below VSS at tt (hold figure 0.042 V), three eighths 0.010 V, and half 0.0013 V. At fast_cold
+  the same dummies leave the large bits 11.6 mV below VSS, while at tt they sit 19 mV above it, so no
+  single size cancels at every corner. What remains at tt is the gate line held at VSS against an
+  input at 0 V, which XOFF leaves about 1 uV high from the leakage into the gate line, and a 0.4 mV
+  step when PHI_TOP closes. The gate line can not be taken below VSS, so at an input of 0 V the figure
+  can not reach 0 V.
