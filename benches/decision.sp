@@ -4,6 +4,8 @@ Comparator decision time after a full-scale residue
 .include ../cells/latch.spice
 .include ../cells/level_shifter.spice
 .include ../cells/sampler.spice
+.include ../cells/bootstrap.spice
+.include ../cells/vb_regulator.spice
 .include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
 .include ../cells/dac_driver.spice
@@ -96,7 +98,8 @@ Rminus input_minus_source vinn 50
 
 * circuit under test
 Xsampler vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-+ phi_s vdd vddhv 0 sampler
++ phi_s vb vdd 0 sampler
+Xregulator vb refp vddhv vdd 0 vb_regulator
 Xclamp topp topn phi_top refp refn vdd vddhv 0 top_clamp
 Xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
 Xdriver up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 drv

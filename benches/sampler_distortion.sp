@@ -2,6 +2,8 @@ Sampler distortion testbench
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/level_shifter.spice
 .include ../cells/sampler.spice
+.include ../cells/bootstrap.spice
+.include ../cells/vb_regulator.spice
 .include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
 .option method=gear reltol=1e-4
@@ -36,7 +38,8 @@ VSAMPLE sample_control 0 pulse({vdd} 0 107.14n 1n 1n 890.86n 1u)
 XBUFFERTOP phi_top top_control vdd 0 sg13g2_buf_2
 XBUFFERSAMPLE phi_s sample_control vdd 0 sg13g2_buf_2
 
-XDUT vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt phi_s vdd vddhv 0 sampler
+XDUT vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt phi_s vb vdd 0 sampler
+XREGULATOR vb refp vddhv vdd 0 vb_regulator
 XCLAMP topp topn phi_top refp refn vdd vddhv 0 top_clamp
 XDAC topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
 
@@ -70,7 +73,7 @@ SN1 bn1 plates fixture 0 fixture_switch
 SN0 bn0 plates fixture 0 fixture_switch
 SNT bnt plates fixture 0 fixture_switch
 
-.tran 0.5n 32u 0 10n
+.tran 0.5n 33u 0 10n
 
 .control
 set num_threads=1
@@ -78,13 +81,14 @@ save topp topn
 run
 
 * Write the top-plate difference of each conversion at 800 ns, before PHI_TOP
-* closes. A failed read is written as 1e6 V, which the post script refuses. Echo
+* closes. Skip the first conversion, because the operating point leaves the boost
+* capacitors uncharged. A failed read is written as 1e6 V, which the post script refuses. Echo
 * keeps six digits, so print writes the samples.
 set numdgt=12
 let difference = v(topp) - v(topn)
 echo "# top-plate difference in V, one conversion a line" > samples.txt
-let conversion = 0
-while conversion lt 32
+let conversion = 1
+while conversion le 32
   let read_time = conversion * 1u + 800n
   let sample = 1e6
   meas tran sample find difference at=$&read_time

@@ -5,8 +5,8 @@
 XSHIFTTOP PHI_TOP GATETOP GATETOPB VDD VDDHV VSS level_shifter
 
 * top-plate clamps
-XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ about 1 ns of tracking tau at slow_hot
-XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ same as XTOPP
+XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=48u l=0.6u ng=8 $ about 0.5 ns of tracking tau at slow_hot, so VCM moves the spread little
+XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=48u l=0.6u ng=8 $ same as XTOPP
 
 * Split the divider into equal halves, so vcm stays at the midpoint of REFP and
 * REFN at every resistor corner.
