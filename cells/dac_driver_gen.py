@@ -77,7 +77,8 @@ def netlist():
         lines += ["", f"* {name} side"]
         for bit in BITS:
             up, down = (f"UP{bit}", f"DN{bit}") if side == "P" else (f"DN{bit}", f"UP{bit}")
-            reason = "bit 9, tau about 1.2 ns at slow_hot" if bit == 9 else f"bit {bit}, see OUTPUT_WIDTHS"
+            reason = {9: "bit 9, MSB settles in 11.6 ns at slow_hot",
+                      8: "bit 8, two thirds of bit 9"}.get(bit, f"bit {bit}, a little over half of the next")
             if bit <= 3:
                 reason = f"bit {bit}, minimum"
             lines += stage(side, bit, up, down, reason)
