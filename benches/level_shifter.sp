@@ -18,7 +18,7 @@ XSHIFTER in out outb vdd vddhv 0 level_shifter
 * Load OUT with the gates of both top-plate clamps, channels held at VCM. This is
 * the heaviest load of any shifter since the bootstraps drive the sampling switches.
 VCHANNEL channel 0 0.55
-XLOADCLAMPS channel out channel 0 sg13_hv_nmos w=96u l=0.6u ng=16
+XLOADCLAMPS channel out channel 0 sg13_hv_nmos w=48u l=0.6u ng=8
 
 .tran 20p 110n
 

@@ -5,8 +5,8 @@
 XSHIFTTOP PHI_TOP GATETOP GATETOPB VDD VDDHV VSS level_shifter
 
 * top-plate clamps
-XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=48u l=0.6u ng=8 $ about 0.5 ns of tracking tau at slow_hot, so VCM moves the spread little
-XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=48u l=0.6u ng=8 $ same as XTOPP
+XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ about 1 ns of tracking tau at slow_hot
+XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ same as XTOPP
 
 * Split the divider into equal halves, so vcm stays at the midpoint of REFP and
 * REFN at every resistor corner.
@@ -14,6 +14,6 @@ XDIVIDERP REFP vcm VSS rppd w=0.5u l=240u $ 125 kohm, 4 uA from the reference
 XDIVIDERN vcm REFN VSS rppd w=0.5u l=240u $ same as XDIVIDERP
 
 * vcm decoupling
-XDECOUPLE vcm VSS cap_cmim w=80u l=80u $ 9.6 pF, stiff against the top-plate charge
+XDECOUPLE vcm VSS cap_cmim w=113u l=113u $ 19.2 pF, so a common-mode step moves VCM and the clamp resistance half as much
 
 .ends top_clamp

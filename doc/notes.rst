@@ -1186,12 +1186,16 @@ the operating point, so VB reads 1.86 V or more.
   clamps follows VCM. At slow_hot the spread read 0.0293 ns with the former switch widths and 0.0248 ns
   at 1.8 times, and the dummy sizes did not change it. A diagnostic run with the top-plate clamps made
   three times wider read 0.0123 ns and a tracking tau of 1.12 ns, so the clamps carry about 0.8 ns of the
-  time constant and most of the spread. The top-plate clamps are therefore twice as wide (48 um each),
-  and the sampler bench now reads a spread of 0.0153 ns and a tracking tau of 1.31 ns at slow_hot, with
-  0.0028 to 0.0153 ns over the corners (``signoff sim signoff/eggzero.toml sampler`` on the merged
-  working tree after commit bd5c335). The PHI_TOP level shifter, which now drives the heaviest load of
-  any shifter, rises in 2.84 ns at slow_hot, and the level shifter bench is loaded with the two clamps'
-  gates instead of the sampling switches (shifter_cross 1.50 ns at slow_cold and VDDHV 3.6 V).
+  time constant and most of the spread. Clamps twice as wide (48 um each) read a spread of 0.0153 ns
+  and a tracking tau of 1.31 ns at slow_hot (``signoff sim`` of the sampler bench on the merged working
+  tree after commit bd5c335), but in the sign-off run of commit e0d0d3e trip_shift read 0.1025 mV at
+  fast_hot against its 0.1 mV limit (0.0989 mV at commit 5b84737), from the leakage of the larger clamp
+  drains on the floating top plates. The clamps are therefore back at 24 um, and the VCM decoupling
+  capacitor is twice as large instead (19.2 pF), so that a common-mode step moves VCM, and with it the
+  clamp resistance, half as much. That reads a spread of 0.0194 ns and a tracking tau of 1.90 ns at
+  slow_hot, and trip_shift 0.0992 mV at fast_hot (sampler and leakage benches, ``signoff sim`` on the
+  working tree after commit e0d0d3e). The level shifter bench is now loaded with the two clamps' gates
+  instead of the sampling switches (shifter_cross 1.44 ns at slow_cold and VDDHV 3.6 V).
 - Hold gate-source voltage, unmet. Dummies of one quarter of the switch left the plates sampled at 0 V
   41 mV below VSS at tt (hold figure 0.042 V), three eighths 0.010 V, and half 0.0013 V. At fast_cold
   the same dummies leave the large bits 11.6 mV below VSS, while at tt they sit 19 mV above it, so no
