@@ -1203,3 +1203,38 @@ the operating point, so VB reads 1.86 V or more.
   input at 0 V, which XOFF leaves about 1 uV high from the leakage into the gate line, and a 0.4 mV
   step when PHI_TOP closes. The gate line can not be taken below VSS, so at an input of 0 V the figure
   can not reach 0 V.
+
+Bottom plates below VSS at the end of tracking
+----------------------------------------------
+With the bootstrap in place, the conversion bench at fast_cold read plate_excursion 0.103 V, from the
+negative plates of the large bits at -0.1026 V (conversion deck of the working tree after commit e0d0d3e,
+run by hand with the node shunt of the next section). The dip comes at the end of tracking. At
+fast_cold XOFF pulls the gate line from 1.7 V to VSS in about 0.5 ns, and the dummies' inverter, whose
+PMOS runs from VB, turns on only once the gate line is below about 1.2 V, so the dummy gates rise about
+0.5 ns after the switches have turned off. In that half nanosecond the floating array follows the
+switches' channel charge down. The sampler bench at fast_cold, with the input at 0 V, shows the P plates
+at -0.150 V at 226.8 ns, back at -0.013 V 2 ns later (``signoff sim`` of the sampler bench, with the
+plate minima printed by hand). Each attempt below changed ``cells/bootstrap.spice`` and ran the sampler
+bench, and gives the lowest plate at fast_cold.
+
+- XOFF at 36 um read -0.114 V. With XDUMMYP at 32 um as well it read -0.104 V.
+- XDUMMYP at 48 um read -0.136 V, but its gate loads the gate line, and tracking_spread read 0.0201 ns
+  at slow_hot against 0.02 ns.
+- XOFF at 36 um with XDUMMYP at 48 um read -0.096 V, but at slow_cold the gate line then took 5.9 ns to
+  fall and the hold gate-source voltage read 1.03 V 5 ns after PHI_S fell.
+- XOFF at 24 um with XDUMMYP at 32 um read -0.074 V, and the hold gate-source voltage at fast_cold fell
+  to 1.8 mV, but at slow_cold turn-off took 10.4 ns and the hold figure read 1.31 V.
+
+The pull-down that is fast enough at slow_cold is three times too fast at fast_cold. The design keeps
+XOFF at 72 um and XDUMMYP at 16 um, and the row stays open. A turn-off whose speed holds over the
+corners (a current-limited XOFF, or the dummy gates driven from the same edge as XOFF through a matched
+delay) is the next step.
+
+Conversion bench at fast_cold
+-----------------------------
+In the sign-off run of commit e0d0d3e the conversion at fast_cold stopped with a too-small time step
+under KLU at 17.75 us and, repeated with the default solver, at 6.11 us, each time as the latch fired
+(bit 7 and bit 2). A repeat under gear with the default solver had not finished after 26 minutes, over
+the 20-minute limit of a run. With ``rshunt=1e12`` on the conversion deck, a 1 Tohm shunt from every
+node to ground, the same deck ran through under KLU in 740 CPU s with every code as expected. The shunt
+moves a floating top plate by about 0.1 uV over a conversion, so the deck now carries it.
