@@ -17,12 +17,8 @@ Design
      - Circuit
    * - Sampler
      - ``sampler``
-     - sg13_hv NMOS bottom-plate switches, each scaled to its bit's capacitance, and a bootstrap a
-       side that holds their gate line at VSS in hold and VB above the input while PHI_S is high
-   * - VB regulator
-     - ``vb_regulator``
-     - VB = 11/6 x REFP (1.925 V) from VDDHV, an hv PMOS error amplifier with a PMOS pass device, a
-       divider of eleven like rhigh units and 20 pF of cap_cmim on VB
+     - sg13_hv NMOS bottom-plate switches, each scaled to its bit's capacitance, with their gates
+       driven from VDDHV through a level shifter
    * - Top-plate clamps
      - ``top_clamp``
      - sg13_hv NMOS switches to VCM, the rppd divider that makes VCM from REFP and REFN
@@ -34,8 +30,7 @@ Design
    * - DAC drivers
      - ``dac_driver``
      - a PMOS to REFP and an NMOS to REFN for each bit and side, with pre-drivers, high-impedance while
-       the input is tracked, and a switch from each plate to its side's sharing node, closed while the
-       drivers are off
+       the input is tracked
    * - Comparator
      - ``comparator``, ``preamp``, ``latch``
      - two resistively loaded stages with output offset storage (cap_cmim), sg13_hv auto-zero switches
@@ -160,15 +155,11 @@ Operating conditions
      -
      - MHz
 
-At VDDHV above 3.3 V the devices that switch VDDHV see up to VDDHV between gate and source, which is
-above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the part. It covers the
-two level shifters (PHI_TOP in ``top_clamp`` and PHI_AZ in ``preamp``), the top-plate clamp switches and
-the auto-zero switches whose gates they drive. The sampling switches and the bootstraps never see VDDHV:
-their largest gate voltage is 2.83 V at fast_cold with VB at 2.0 V, and the VB regulator's devices stay
-below 3.0 V. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max,
-measured on the PHI_TOP level shifter, the clamps and the bootstraps, reads 3.738 V at fast_hot with
-VDDHV at 3.6 V, against the project's 3.6 V limit, which stays open in ``signoff/pending``. The PHI_AZ
-shifter is the same cell with a lighter load and no bench measures it.
+At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
+source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
+part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 5b84737), against the project's 3.6 V
+limit, which stays open in ``signoff/pending``.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
 Pins
@@ -205,15 +196,6 @@ Pins
      - supply
      - core, switch drive, ground
 
-Input current
--------------
-
-Each input pin charges its side's bottom plates while PHI_S is high, and the bootstrap of that side also
-draws its charge through the pin. Averaged over a conversion with the input held, the bootstrap and the
-switch channels take 1.39 uA at an input of 0 V and 1.71 uA at 1.05 V at tt, and up to 2.24 uA at
-slow_cold (sampler bench, 50 Ohm source). The DAC's own sampling charge comes on top of that and depends
-on the previous code. Drive the inputs from a source that settles within the 107 ns of tracking.
-
 Transfer function
 -----------------
 
@@ -237,7 +219,7 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - DATA loads, DONE rises, top plates clamped, drivers keep the last code
      - auto-zero starts
    * - 1
-     - drivers high-impedance, bottom plates of each side joined
+     - drivers high-impedance
      - auto-zero ends
    * - 2
      - tracking starts
@@ -246,7 +228,7 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - top plates released (sampling instant)
      - tracking ends
    * - 4
-     - bottom plates parted, drivers enabled, trial code 1000000000
+     - drivers enabled, trial code 1000000000
      - latch fires for bit 9
    * - 5 to 13
      - previous decision stored, next trial bit set
@@ -289,10 +271,6 @@ array, and the linearity and dynamic benches take the model's capacitor weights 
 with each of ten mismatch draws for the dnl and inl rows.
 Note that the sign-off report labels every eggzero row "on the schematic", because the top level is a
 schematic, even where it holds the extracted comparator.
-The DAC driver changed after that run, so the rows dac_settling, cm_low, cm_high and plate_excursion
-give the figures of commit 50bc6fc, from ``signoff sim`` of the DAC driver and conversion benches at
-every corner. The power row gives that of the power bench at tt at commit c71e2ee, which takes gear
-integration. The codes and the model agreement stay exact there, and decision_time reads the same.
 
 The rows of the specification:
 
@@ -352,7 +330,7 @@ The rows of the specification:
      - model, weights of the extracted DAC
    * - Power at 1 MS/s, every pin (power)
      - 400 uW
-     - 109.32 uW
+     - 108.9 uW
      - tt, 1.2 V, 3.3 V, 27 C
      - transistors, extracted core and DAC, gate-level logic
    * - Model against transistor codes, the DC inputs (model_agreement)
@@ -449,23 +427,23 @@ The project's own rows, which hold the blocks to the budgets that the rows above
      - schematic
    * - MSB trial settling to 0.25 LSB (dac_settling)
      - 20 ns
-     - 11.59 ns
-     - slow_hot
+     - 9.33 ns
+     - slow_cold
      - schematic driver, extracted DAC
    * - Lowest comparator input common mode at a latch firing (cm_low)
      - at least 0.503 V
-     - 0.5066 V
+     - 0.5064 V
      - slow_hot
      - transistors, extracted core and DAC
    * - Highest comparator input common mode at a latch firing (cm_high)
      - 0.598 V
-     - 0.5922 V
+     - 0.5921 V
      - slow_cold
      - transistors, extracted core and DAC
    * - Bottom-plate excursion beyond the rails (plate_excursion)
      - 0.1 V
-     - 0.0545 V
-     - slow_hot
+     - 0.448 V, missed
+     - slow_cold
      - transistors, extracted core and DAC
 
 The drawn comparator core, in its own sign-off configuration:
@@ -564,10 +542,12 @@ other sign, extracted core (``make overdrive`` on commit 843da6d):
 Open items
 ----------
 
-One row is missed, and ``signoff/pending`` lists it: hv_gate_max, described under the operating
-conditions. plate_excursion, missed in the sign-off run of commit 5b84737 at 0.448 V, now reads
-0.0545 V at slow_hot, because the bottom plates of each side are joined while the drivers are off and
-the driver's NMOS gates swing to REFP.
+Two rows are missed, and the sign-off run lists them in ``signoff/pending``. hv_gate_max is described
+under the operating conditions. plate_excursion is 0.448 V at slow_cold: when the sampling switches close,
+plates that still float at REFP follow the top plate above VDD, and at trial edges plates held at REFN
+follow a dip of the top plate below VSS. In the drawn DAC the small bits' lines run side by side, so
+a floating plate also follows its neighbours. The codes stay exact at every corner, but the excursion
+forward biases the driver junctions for a few nanoseconds.
 
 Model
 -----

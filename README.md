@@ -9,24 +9,22 @@ the input divided by the preamplifier gain and no trim is needed. A synchronous 
 SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ```
-         VDDHV -> [vb_regulator: VB = 11/6 REFP]   REFP  REFN                    VDD
-                          | VB                       |    |                       |
- VINP ---[sampler: hv bottom-plate switches]--[cdac p: 512..1,1 Cu]--top_p--+
- VINN ---[ + a bootstrap a side            ]--[cdac n: 512..1,1 Cu]--top_n--+--[preamp + OOS]--[StrongARM + SR]--> dec
-                          |                     (drawn, extracted)       |     (comparator core: drawn, extracted)
-                          |   phi_s               ^  bottom plates       |        phi_az            ^ en   |
-                          |                       |                     VCM, phi_top                |      |
-                          +----------[dac_driver: REFP/REFN, plate sharing]<--up, dn, drv--[sar_control]<-+
+            VDDHV                 REFP  REFN                    VDD
+              |                     |    |                       |
+ VINP ---[sampler: hv bottom-plate ]--[cdac p: 512..1,1 Cu]--top_p--+
+ VINN ---[switches + level shifters]--[cdac n: 512..1,1 Cu]--top_n--+--[preamp + OOS]--[StrongARM + SR]--> dec
+              |                         (drawn, extracted)        |     (comparator core: drawn, extracted)
+              |      phi_s, phi_top       ^  bottom plates        |        phi_az            ^ en   |
+              |                           |                       VCM                        |      |
+              +------------[dac_driver: inverters REFP/REFN]<--up, dn, drv----[sar_control]<-+
                                                                         CLK, RST_N --> DATA[9:0], DONE
 ```
 
 Two blocks are drawn and signed off extracted: the comparator core (`layout/comparator.py`) and the
 DAC (`layout/cdac.py`), each in a configuration of its own (`signoff/comparator.toml`,
 `signoff/cdac.toml`). Every bench that holds either block simulates its extracted netlist. The sampler,
-the bootstraps, the VB regulator, the top-plate clamps and the DAC drivers are schematics, and the
-routes between blocks carry estimated wire loads. Each bootstrap holds its side's sampling gates at VSS
-in hold and at the input plus VB while PHI_S is high, so the switches see the same gate-source voltage
-over the input range and never VDDHV.
+the top-plate clamps and the DAC drivers are schematics, and the routes between blocks carry estimated
+wire loads.
 
 ## Results
 
@@ -39,14 +37,6 @@ the linearity bench takes from the extracted DAC with each of its ten mismatch d
 lists every row that is not met, with its reason. The datasheet (`doc/datasheet.rst`) gives every row
 with its corner.
 
-The DAC driver changed after that run (commit 50bc6fc): its NMOS gates come from REFP-supplied inverters,
-and the plates of each side are joined while the drivers are off. The conversion, decision and DAC
-driver benches were run again at every corner that their rows name with `signoff sim` at that commit,
-and the power bench at commit c71e2ee, which takes the power deck under gear. The rows power, cm_low,
-cm_high and plate_excursion below give those figures. The codes and the model
-agreement stay exact, decision_time reads 7.069 ns at slow_hot and dac_settling 11.59 ns at slow_hot
-(at most 20 ns). The whole sign-off run has not been repeated.
-
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | offset_az | within 1.9 mV, mean and 3 sigma | -1.167 mV at fast_hot, 20 samples a corner | extracted core |
@@ -58,15 +48,15 @@ agreement stay exact, decision_time reads 7.069 ns at slow_hot and dac_settling 
 | dnl | at most 0.5 LSB | 0.219 LSB, 10 DAC mismatch samples | model, weights of the extracted DAC |
 | inl (stretch) | at most 0.5 LSB | 0.202 LSB | model, weights of the extracted DAC |
 | sndr | at least 57 dB | 61.46 dB at slow_hot, comparator noise an estimate from .noise | model, weights of the extracted DAC |
-| power | at most 400 uW | 109.32 uW at tt | extracted core and DAC, gate-level logic |
+| power | at most 400 uW | 108.9 uW at tt | extracted core and DAC, gate-level logic |
 | logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist |
 | preamp_gain (project) | at least 12 | 15.90, lowest of the five corners | extracted core |
 | offset_az_high_cm (project) | within 1.9 mV | -1.186 mV at fast_hot | extracted core |
 | trip_shift (project) | within 0.1 mV | 0.0989 mV at fast_hot | extracted core |
-| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5066 V at slow_hot, 0.5922 V at slow_cold | extracted core and DAC |
+| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5064 V at slow_hot, 0.5921 V at slow_cold | extracted core and DAC |
 | tracking_spread (project) | at most 0.1 ns | 0.0904 ns | schematic sampler, extracted DAC |
-| plate_excursion (project) | at most 0.1 V | 0.0545 V at slow_hot | extracted core and DAC in the whole converter |
+| plate_excursion (project) | at most 0.1 V | 0.448 V at slow_cold, unmet | extracted core and DAC in the whole converter |
 | hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic |
 
 The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core (6,079 um2),
@@ -81,8 +71,7 @@ seconds of each bench, counted from its run folders by `tools/run_seconds.py`, a
 run: conversion 3,142, offset 3,012, power 686, drift 573, decision 347 in eggzero and 346 in the
 comparator configuration, flow 209, leakage 113, sampler 60, DAC driver 52, dynamic 32, linearity 24,
 DAC weights 14, 8,615 s over all benches. The longest single run was a power run at 686 s, under the
-20-minute limit. The benches that hold the DAC driver of commit 50bc6fc took about 500 CPU s more
-in all (design notes, CI budget), about 9,300 s for the whole run, which has not been repeated.
+20-minute limit.
 
 ## Use
 
@@ -110,7 +99,7 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
 | `model/` | the real-number model and its bench (`doc/model.rst`) |
 | `layout/` | the comparator core's and the DAC's layout scripts, and the script that draws their pictures |
 | `benches/` | ngspice decks and the conversion command bench, the co-simulation wrapper and the offset search |
-| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, sampler SFDR, gate-level netlist writer |
+| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, gate-level netlist writer |
 | `tests/` | unit tests of the measurements, the logic testbenches, planted faults |
 | `flow/` | synthesis script and the stock OpenROAD flow set-up |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
