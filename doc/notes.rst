@@ -793,8 +793,8 @@ and a VCM capacitor of 19.2 pF were merged into main in commits f9504f5 to c5d8e
 in the commit that adds this note, because the sign-off run of commit c5d8e69 (``.ci/run`` on a clean
 clone, exit 2) failed in three ways.
 
-- cm_low read 0.5013 V at slow_hot against 0.503 V, with two corners outside. The same run with the
-  9.6 pF VCM capacitor and top-plate clamps of 48 um (commit e0d0d3e) had met it, so the larger VCM
+- cm_low read 0.5013 V at slow_hot against 0.503 V, with two corners outside. The sign-off run of
+  commit e0d0d3e, with the 9.6 pF VCM capacitor and top-plate clamps of 48 um, had met it, so the larger VCM
   capacitor, which recovers more slowly after a common-mode step, is the likely cause.
 - plate_excursion read 0.1026 V at fast_cold, from the bootstrap's turn-off, which that commit's design
   notes describe with their attempts.
@@ -803,9 +803,11 @@ clone, exit 2) failed in three ways.
   9 and took 1,105 s with its repeat. The sampler bench took 438 s against 60 s, because it now runs a
   whole conversion.
 
-Every other row was met there, among them tracking_spread 0.0194 ns, tracking_tau 1.90 ns, the
-bootstrap's gate line 2.80 V and VB 1.86 V, the regulator's rows, sampler_sfdr and trip_shift 0.0992 mV,
-and every fault was caught. The work is whole in those commits and can be brought back with
+hv_gate_max (3.738 V at fast_hot) and bootstrap_hold_vgs (12.4 mV at fast_cold) were missed there as
+well, both listed in that commit's pending list with their attempts. Every other row was met, among them
+tracking_spread 0.0194 ns and tracking_tau 1.90 ns at slow_hot, the bootstrap's gate line 2.80 V, VB
+1.86 V, the regulator's rows, sampler_sfdr 91.0 dB and trip_shift 0.0992 mV, and every fault was
+caught. The work is whole in those commits and can be brought back with
 ``git revert`` of the commit that adds this note. What it needs before it lands is a tracking spread
 within 0.02 ns that leaves cm_low and trip_shift met, a turn-off whose speed holds over the corners,
 and a conversion bench that fits the CPU budget.
