@@ -295,7 +295,7 @@ The rows of the specification:
      - extracted core
    * - Offset drift from -40 to 125 C (drift, stretch)
      - 1 mV
-     - 0.188 mV (from -0.641 to 0.188 mV)
+     - 0.641 mV (from -0.641 to 0.188 mV)
      - tt, slow_hot, fast_hot, 10 samples each
      - extracted core
    * - Code error, eight DC inputs from -0.9 to +0.9 FS (codes_typical)

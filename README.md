@@ -41,7 +41,7 @@ with its corner.
 |---|---|---|---|
 | offset_az | within 1.9 mV, mean and 3 sigma | -1.167 mV at fast_hot, 20 samples a corner | extracted core |
 | offset_raw (stretch) | none | -3.12 mV at tt (from -3.91 to 3.78 mV) | extracted core |
-| drift (stretch) | at most 1 mV | 0.188 mV, 10 samples at each of three corners | extracted core |
+| drift (stretch) | at most 1 mV | 0.641 mV, 10 samples at each of three corners | extracted core |
 | codes_typical, codes | at most 2 LSB | 0 LSB at every corner | extracted core and DAC, logic in Icarus |
 | model_agreement | at most 1 LSB | 0 LSB at every corner | model against transistors, extracted core and DAC |
 | decision_time | at most 15 ns | 7.074 ns at slow_hot | extracted core |
