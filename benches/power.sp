@@ -3,8 +3,9 @@ eggzero power at 1 MS/s
 .include ../build/logic/sar_control_gates.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * Cap the time step at 0.1 ns: the gate-level netlist stops with a too-small time step
-* at longer steps, and on the drawn DAC and redrawn core at 0.2 ns as well.
-.option method=trap reltol=1e-3 klu
+* at longer steps, and on the drawn DAC and redrawn core at 0.2 ns as well. Take gear, because
+* with the plate-sharing driver trapezoidal integration stopped at 0.965 us at tt.
+.option method=gear reltol=1e-3 klu
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {vdd}

@@ -1,14 +1,23 @@
 #!/usr/bin/env python3
-"""Types out cells/dac_driver.spice: one output stage and its pre-driver per bit and side."""
+"""Types out cells/dac_driver.spice: one output stage and its pre-drivers per bit and side."""
 
 import sys
 
 BITS = list(range(9, -1, -1))
 
 # output stage widths in um (NMOS, PMOS); bits 3 to 0 and the terminating unit are minimum
-OUTPUT_WIDTHS = {9: (3.2, 8.0), 8: (1.6, 4.0), 7: (0.8, 2.0), 6: (0.4, 1.0), 5: (0.2, 0.5), 4: (0.15, 0.25)}
+# Each NMOS is its PMOS divided by 1.48, their current ratio at equal 1.0 V of gate drive. Bit 8
+# is two thirds of bit 9 and bits 7 to 4 a little over half of the next, so that the set plate
+# rises as fast as the cleared plate falls at every corner.
+OUTPUT_WIDTHS = {9: (5.4, 8.0), 8: (3.6, 5.3), 7: (2.0, 2.9), 6: (1.1, 1.6), 5: (0.6, 0.9), 4: (0.34, 0.5)}
 MINIMUM = (0.15, 0.15)
 FINGER_UM = 2.0
+
+# plate sharing switches in um (NMOS, PMOS)
+# Bits 7 to 0 share one size, so that a small plate follows the sharing node faster than the
+# bit lines beside it, which couple to it more strongly than its own units do.
+SHARE_WIDTHS = {9: (2.0, 4.0), 8: (1.0, 2.0)}
+SHARE_SMALL = (0.5, 1.0)
 
 
 def device(name, drain, gate, source, bulk, model, width, reason):
@@ -17,17 +26,27 @@ def device(name, drain, gate, source, bulk, model, width, reason):
     return f"{name} {drain} {gate} {source} {bulk} {model} {size} $ {reason}"
 
 
-def inverter(name, output, data, width_n, reason):
+def inverter(name, output, data, width_n, reason, supply="VDD"):
     return [device(f"XN{name}", output, data, "VSS", "VSS", "sg13_lv_nmos", width_n, reason),
-            device(f"XP{name}", output, data, "VDD", "VDD", "sg13_lv_pmos", 2 * width_n, reason)]
+            device(f"XP{name}", output, data, supply, "VDD", "sg13_lv_pmos", 2 * width_n, reason)]
 
 
 def stage(side, bit, pull_up, pull_down, reason):
-    """PMOS to REFP gated by the inverted pull-up request, NMOS to REFN gated by the pull-down request."""
+    """PMOS to REFP gated by the inverted pull-up request, NMOS to REFN gated by the REFP-level pull-down request."""
     nmos, pmos = OUTPUT_WIDTHS.get(bit, MINIMUM)
     plate, tag = f"B{side}{bit}", f"{side}{bit}"
     return [device(f"XOUTP{tag}", plate, f"{pull_up}B", "REFP", "VDD", "sg13_lv_pmos", pmos, reason),
-            device(f"XOUTN{tag}", plate, pull_down, "REFN", "VSS", "sg13_lv_nmos", nmos, reason)]
+            device(f"XOUTN{tag}", plate, f"{pull_down}R", "REFN", "VSS", "sg13_lv_nmos", nmos, reason)]
+
+
+def share(side, plate):
+    """Transmission gate from one plate to its side's sharing node, closed while DRV is low."""
+    bit = int(plate) if plate.isdigit() else 0
+    nmos, pmos = SHARE_WIDTHS.get(bit, SHARE_SMALL)
+    reason = {"9": "bit 9, about 3 ns with its plate", "8": "half of bit 9"}.get(plate, "faster than the line couplings")
+    node, tag = f"B{side}{plate}", f"{side}{plate}"
+    return [device(f"XSHAREN{tag}", node, "DRVB", f"SHARE{side}", "VSS", "sg13_lv_nmos", nmos, reason),
+            device(f"XSHAREP{tag}", node, "DRV", f"SHARE{side}", "VDD", "sg13_lv_pmos", pmos, reason)]
 
 
 def netlist():
@@ -42,20 +61,24 @@ def netlist():
         f"+ {positive} {negative} REFP REFN VDD VSS",
         "",
         "* pre-drivers",
-        "* One inverter per request serves the PMOS of one side. The NMOS gates take the",
-        "* buffered requests directly, so UP and DN overlap for one inverter delay at a",
-        "* change of bit, which costs far less than a second pre-driver stage in run time.",
+        "* One inverter per request serves the PMOS of one side. A second inverter, supplied",
+        "* from REFP, gives the NMOS of the other side the same gate drive as the PMOS, because",
+        "* an NMOS gate at VDD cleared its plate faster than the PMOS set the next one, and the",
+        "* top plate dipped far enough to take the plates on REFN below VSS.",
     ]
     for bit in BITS:
         width = 0.5 if bit >= 8 else 0.3
         lines += inverter(f"UP{bit}", f"UP{bit}B", f"UP{bit}", width, f"drives the bit {bit} PMOS gates")
         lines += inverter(f"DN{bit}", f"DN{bit}B", f"DN{bit}", width, f"drives the bit {bit} PMOS gates")
-    lines += inverter("DRV", "DRVB", "DRV", 0.3, "drives one minimum PMOS")
+        lines += inverter(f"UPR{bit}", f"UP{bit}R", f"UP{bit}B", width, f"drives the bit {bit} NMOS gates", "REFP")
+        lines += inverter(f"DNR{bit}", f"DN{bit}R", f"DN{bit}B", width, f"drives the bit {bit} NMOS gates", "REFP")
+    lines += inverter("DRV", "DRVB", "DRV", 1.0, "drives the sharing gates")
     for side, name in (("P", "positive"), ("N", "negative")):
         lines += ["", f"* {name} side"]
         for bit in BITS:
             up, down = (f"UP{bit}", f"DN{bit}") if side == "P" else (f"DN{bit}", f"UP{bit}")
-            reason = "bit 9, tau about 1.2 ns at slow_hot" if bit == 9 else f"bit {bit}, half of the next"
+            reason = {9: "bit 9, MSB settles in 11.6 ns at slow_hot",
+                      8: "bit 8, two thirds of bit 9"}.get(bit, f"bit {bit}, a little over half of the next")
             if bit <= 3:
                 reason = f"bit {bit}, minimum"
             lines += stage(side, bit, up, down, reason)
@@ -64,6 +87,17 @@ def netlist():
         "* terminating unit, to REFN on the positive side and REFP on the negative side",
         device("XOUTNPT", "BPT", "DRV", "REFN", "VSS", "sg13_lv_nmos", MINIMUM[0], "one unit"),
         device("XOUTPNT", "BNT", "DRVB", "REFP", "VDD", "sg13_lv_pmos", MINIMUM[1], "one unit"),
+        "",
+        "* plate sharing",
+        "* Join the plates of each side while the drivers are off, so they all sit at their",
+        "* charge-weighted mean when PHI_S closes and move to the input together. Plates left",
+        "* floating at the trial code followed the top plate beyond the rails as the plates",
+        "* at the other reference charged first.",
+    ]
+    for side in ("P", "N"):
+        for plate in [str(bit) for bit in BITS] + ["T"]:
+            lines += share(side, plate)
+    lines += [
         "",
         "* Decouple the references on chip, so the 1 nH of the bench supply does not",
         "* ring with the array. About 20 pF keeps the loop with 2 x 10 ohm damped.",

@@ -30,7 +30,8 @@ Design
    * - DAC drivers
      - ``dac_driver``
      - a PMOS to REFP and an NMOS to REFN for each bit and side, with pre-drivers, high-impedance while
-       the input is tracked
+       the input is tracked, and a switch from each plate to its side's sharing node, closed while the
+       drivers are off
    * - Comparator
      - ``comparator``, ``preamp``, ``latch``
      - two resistively loaded stages with output offset storage (cap_cmim), sg13_hv auto-zero switches
@@ -219,7 +220,7 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - DATA loads, DONE rises, top plates clamped, drivers keep the last code
      - auto-zero starts
    * - 1
-     - drivers high-impedance
+     - drivers high-impedance, bottom plates of each side joined
      - auto-zero ends
    * - 2
      - tracking starts
@@ -228,7 +229,7 @@ tracked, so a step of the input during auto-zero cannot be stored as offset.
      - top plates released (sampling instant)
      - tracking ends
    * - 4
-     - drivers enabled, trial code 1000000000
+     - bottom plates parted, drivers enabled, trial code 1000000000
      - latch fires for bit 9
    * - 5 to 13
      - previous decision stored, next trial bit set
@@ -271,6 +272,10 @@ array, and the linearity and dynamic benches take the model's capacitor weights 
 with each of ten mismatch draws for the dnl and inl rows.
 Note that the sign-off report labels every eggzero row "on the schematic", because the top level is a
 schematic, even where it holds the extracted comparator.
+The DAC driver changed after that run, so the rows dac_settling, cm_low, cm_high and plate_excursion
+give the figures of commit 50bc6fc, from ``signoff sim`` of the DAC driver and conversion benches at
+every corner. The power row gives that of the power bench at tt at commit c71e2ee, which takes gear
+integration. The codes and the model agreement stay exact there, and decision_time reads the same.
 
 The rows of the specification:
 
@@ -330,7 +335,7 @@ The rows of the specification:
      - model, weights of the extracted DAC
    * - Power at 1 MS/s, every pin (power)
      - 400 uW
-     - 108.9 uW
+     - 109.32 uW
      - tt, 1.2 V, 3.3 V, 27 C
      - transistors, extracted core and DAC, gate-level logic
    * - Model against transistor codes, the DC inputs (model_agreement)
@@ -427,23 +432,23 @@ The project's own rows, which hold the blocks to the budgets that the rows above
      - schematic
    * - MSB trial settling to 0.25 LSB (dac_settling)
      - 20 ns
-     - 9.33 ns
-     - slow_cold
+     - 11.59 ns
+     - slow_hot
      - schematic driver, extracted DAC
    * - Lowest comparator input common mode at a latch firing (cm_low)
      - at least 0.503 V
-     - 0.5064 V
+     - 0.5066 V
      - slow_hot
      - transistors, extracted core and DAC
    * - Highest comparator input common mode at a latch firing (cm_high)
      - 0.598 V
-     - 0.5921 V
+     - 0.5922 V
      - slow_cold
      - transistors, extracted core and DAC
    * - Bottom-plate excursion beyond the rails (plate_excursion)
      - 0.1 V
-     - 0.448 V, missed
-     - slow_cold
+     - 0.0545 V
+     - slow_hot
      - transistors, extracted core and DAC
 
 The drawn comparator core, in its own sign-off configuration:
@@ -542,12 +547,10 @@ other sign, extracted core (``make overdrive`` on commit 843da6d):
 Open items
 ----------
 
-Two rows are missed, and the sign-off run lists them in ``signoff/pending``. hv_gate_max is described
-under the operating conditions. plate_excursion is 0.448 V at slow_cold: when the sampling switches close,
-plates that still float at REFP follow the top plate above VDD, and at trial edges plates held at REFN
-follow a dip of the top plate below VSS. In the drawn DAC the small bits' lines run side by side, so
-a floating plate also follows its neighbours. The codes stay exact at every corner, but the excursion
-forward biases the driver junctions for a few nanoseconds.
+One row is missed, and ``signoff/pending`` lists it: hv_gate_max, described under the operating
+conditions. plate_excursion, missed in the sign-off run of commit 5b84737 at 0.448 V, now reads
+0.0545 V at slow_hot, because the bottom plates of each side are joined while the drivers are off and
+the driver's NMOS gates swing to REFP.
 
 Model
 -----

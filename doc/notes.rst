@@ -540,59 +540,161 @@ the same kick happens once at power-up, so the first reset after power-up must l
 
 Bottom plates above VDD at the start of tracking
 ------------------------------------------------
-When PHI_S closes, the bottom plates still float at the last trial code. A sampling switch conducts once
-its gate clears the lower of its two terminals by a threshold, so the plates at REFN start charging
-towards a high input at once, while the plates at REFP, close to the input, stay off until the gate has
-risen further. The charging plates lift the top plate, which its clamp holds back only with its own time
-constant, and the floating plates follow it. At an input of 1.05 V on one side (0.60 V common mode, 0.9
-of full scale) the bit 5 plate reached 1.43 V at tt and slow_cold and 1.47 V at slow_hot, 0.23, 0.35 and
-0.39 V above VDD (conversion bench). The logic cannot avoid it, because the drivers must be off while
-PHI_S closes. It is not mended yet.
+When PHI_S closed, the bottom plates still floated at the last trial code. A sampling switch conducts
+once its gate clears the lower of its two terminals by a threshold, so the plates at REFN started
+charging towards a high input at once, while the plates at REFP, close to the input, stayed off until
+the gate had risen further. The charging plates lifted the top plate, which its clamp holds back only
+with its own time constant, and the floating plates followed it. Near mid-scale at 0.60 V common mode
+about half of the plates of each side sit at REFN, both sides charge early together, and their charge,
+about 3.6 pC, also lifts VCM. On the schematic DAC, at an input of 1.05 V on one side (0.60 V common
+mode, 0.9 of full scale), the bit 5 plate reached 1.43 V at tt and slow_cold and 1.47 V at slow_hot
+(conversion bench). On the drawn DAC the sign-off run of commit 5b84737 read 0.448 V at slow_cold and
+0.231 V at tt. The logic cannot avoid it, because the drivers must be off while PHI_S
+closes.
 
 The attempts below were run on a short copy of the conversion deck, the inputs of
 ``benches/conversion.py`` cut to four conversions in a row (+0.9 FS at 0.50 V, -0.9 FS at 0.60 V,
--0.64 FS and +0.39 FS at 0.50 V, about 200 CPU s a corner), where the design reads 0.390 V at slow_hot.
-None of them is in the design. In ``cells/sampler.spice`` an rppd resistor (w = 0.5 um) was placed in
-series between the OUT port of the PHI_S level shifter and the gate line GATESAMPLE of the sampling
-switches, so that the gates rise with the time constant of that resistor and the 0.6 pF of switch gates.
-With 20, 30, 60 and 90 kOhm it read 0.123, 0.105, 0.079 and 0.078 V, so a slower edge stops helping. Near mid-scale at 0.60 V
-common mode about half of the plates of each side sit at REFN, both sides charge early together, and
-their charge, about 3.6 pC, lifts VCM, so the full conversion bench with 60 kOhm still reads 0.141 V at
-slow_hot. Mending that needs a VCM that holds against the charge, a larger capacitor or a buffer, which
-also changes the offset bench's input network and was not tried.
+-0.64 FS and +0.39 FS at 0.50 V, 100 to 150 CPU s a corner). On the drawn DAC at commit 18c222c it read
+0.373 V at slow_hot (BN1 at 1.453 V as PHI_S closed) and 0.343 V at slow_cold.
+
+- An rppd resistor (w = 0.5 um) in series between the OUT port of the PHI_S level shifter and the gate
+  line GATESAMPLE of the sampling switches slows the gate edge with the 0.6 pF of switch gates. On the
+  schematic DAC, where the short deck read 0.390 V at slow_hot, 20, 30, 60 and 90 kOhm read 0.123, 0.105,
+  0.079 and 0.078 V, and the full conversion bench with 60 kOhm still read 0.141 V at slow_hot, from the
+  lift of VCM. The sampler's bootstrapped redesign gives a gate edge of 1 to 5 ns, so this route is closed.
+- Sharing the plates of each side while the drivers are off, with switches scaled with the bit down to
+  minimum size from bit 4, read 0.088 V at slow_hot and 0.063 V at slow_cold. The rest came from BP0,
+  which rose to 1.168 V as sharing began (1.359 us at slow_hot). Its neighbours BP1 and BPT rose from
+  REFN through their own switches, and their lines couple to BP0 with 37 fF against its own 11 fF, so
+  BP0 followed them faster than its minimum switch could pull it towards the sharing node.
+- The same with bits 7 to 0 and the terminating unit on switches of 0.5 um NMOS and 1 um PMOS read
+  0.054 V at slow_hot and 0.044 V at slow_cold. This is the design.
+
+The DAC driver now joins the bottom plates of each side to a sharing node of their own through a
+transmission gate per plate, closed while DRV is low, that is from the rising edge of cycle 1 to the
+rising edge of cycle 4. The top plates are clamped while the plates share, and the charge only moves
+from plate to plate, so VCM does not see it. When PHI_S closes, every plate of a side sits at the
+charge-weighted mean of its last code and moves to the input with the others, so no plate is left
+floating against a moving top plate. While PHI_S is closed every plate sits at the input, so the
+sharing switches carry almost no current, and after PHI_S opens they leave each side's sampled charge
+unchanged. The transmission gates conduct poorly near mid-supply at slow_cold, so after a mid-scale
+code the plates of one side still spread over 0.44 to 0.63 V when PHI_S closes, against 0.51 to 0.57 V
+at slow_hot. The spread is far from the rails and moves no figure. The switches add 44 transistors to
+the driver, which now holds 168.
+
+Full runs of the conversion bench (``signoff sim`` at commit 50bc6fc), with every code exact and the
+model in agreement at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - plate_excursion
+     - Highest plate
+     - Lowest plate
+     - cm_low
+     - cm_high
+     - CPU s
+   * - tt
+     - 0.0243 V
+     - BP1 at 1.136 V
+     - BN1 at -0.024 V
+     - 0.5095 V
+     - 0.5921 V
+     - 725
+   * - slow_hot
+     - 0.0545 V
+     - BP1 at 1.135 V
+     - BN1 at -0.021 V
+     - 0.5066 V
+     - 0.5920 V
+     - 633
+   * - slow_cold
+     - 0.0441 V
+     - BP1 at 1.124 V
+     - BP0 at -0.025 V
+     - 0.5087 V
+     - 0.5922 V
+     - 782
+   * - fast_hot
+     - 0.0432 V
+     - BP1 at 1.145 V
+     - BN1 at -0.043 V
+     - 0.5098 V
+     - 0.5913 V
+     - 823
+   * - fast_cold
+     - 0.0456 V
+     - BP1 at 1.134 V
+     - BP0 at -0.046 V
+     - 0.5106 V
+     - 0.5918 V
+     - 695
+
+On the short deck at the same commit the highest plate at slow_hot and slow_cold is a small bit that
+rises about 0.08 V above REFP at a trial edge. The lowest is a small bit at a trial edge at tt and
+fast_hot, and at fast_cold the whole array as PHI_S opens (note "Floating array after tracking"). The
+CPU seconds are user and system time of the whole ``signoff sim`` command, model included, on a machine
+shared with other runs.
 
 Bottom plates below VSS in the trials
 -------------------------------------
-At a trial edge that clears one bit and sets the next, the cleared plate falls through its NMOS sooner
-and faster than the set plate rises through its PMOS, more so at high VDD, because the NMOS gate swings
-to VDD while the PMOS source sits on REFP. The top plate dips by about 0.37 V before it settles 0.25 V
-lower, and the plates that their smaller drivers hold on REFN follow it down to -0.12 V at tt and -0.16
-to -0.17 V at the fast corners (conversion bench). Halving the NMOS widths of bits 9 to 5 removed the
-dip at fast_hot (no plate lower than -0.04 V in the first conversion), but at slow_cold the set plate
-then rose first and pushed the falling bit 8 plate to 0.33 V above VDD, so that change was not kept.
-The two halves of each driver must move at the same speed at every corner. It is not mended in the
-design yet.
+At a trial edge that clears one bit and sets the next, the cleared plate fell through its NMOS sooner
+and faster than the set plate rose through its PMOS, more so at high VDD, because the NMOS gate swung to
+VDD while the PMOS source sits on REFP. The top plate dipped by about 0.37 V before it settled 0.25 V
+lower, and the plates that their smaller drivers hold on REFN followed it down to -0.12 V at tt and
+-0.16 to -0.17 V at the fast corners (conversion bench, schematic DAC). On the short deck of the
+previous note the drawn DAC at commit 18c222c took BN1 to -0.063 V at a trial edge at fast_hot. Halving
+the NMOS widths of bits 9 to 5 removed the dip at fast_hot (no plate lower than -0.04 V in the first
+conversion), but at slow_cold the set plate then rose first and pushed the falling bit 8 plate to 0.33 V
+above VDD. The two halves of each driver must move at the same speed at every corner.
 
-The attempts below changed ``cells/dac_driver_gen.py`` and ran the same four conversions. None of them
-is in the design.
+The attempts below changed ``cells/dac_driver_gen.py`` and ran the short deck on the schematic DAC.
 
 - Each output NMOS gate taken from a second inverter of its own, supplied from REFP instead of VDD and
-  driven by the buffered pull-down request, so that the NMOS sees the same 1.05 V of gate drive as the
-  PMOS, read 0.027 V at fast_hot but 0.186 V at slow_hot.
-- With that inverter, the output NMOS widths set to the PMOS widths of ``OUTPUT_WIDTHS`` divided by 1.48,
-  the two devices' current ratio at equal 1.05 V gate drive, read 0.106 V at slow_hot.
+  driven by the inverted pull-down request, so that the NMOS sees the same gate drive as the PMOS, read
+  0.027 V at fast_hot but 0.186 V at slow_hot.
+- With that inverter, the output NMOS widths set to the PMOS widths divided by 1.48, the two devices'
+  current ratio at equal gate drive, read 0.106 V at slow_hot.
 - A gated inverter in place of the second inverter read the same 0.106 V.
 - With the REFP inverter and the 1.48 ratio, the output widths of bit 8 set to two thirds of bit 9 and
   those of bits 7 to 4 a little over half of the next bit read 0.063 V at slow_hot, 0.054 V at
-  slow_cold and 0.045 V at fast_hot.
+  slow_cold and 0.045 V at fast_hot. With the 60 kOhm sampling-gate resistor of the previous note as
+  well, the full conversion bench on the schematic DAC read 0.046 V at fast_hot and 0.141 V at
+  slow_hot, against 0.161 and 0.391 V, with every code exact. At fast_hot it stopped under KLU at
+  11.1 us instead of 1.04 us, so that corner would have taken about 1,600 CPU s with its repeat.
 
-With the last driver and the 60 kOhm gate resistor of the previous section, the full conversion bench
-reads 0.046 V at fast_hot and 0.141 V at slow_hot, against 0.161 and 0.391 V, with every code exact, and
-the MSB settles in 7.1 ns instead of 5.7 ns. That driver grows from 84 to 124 transistors, and the
-conversion at fast_hot then stopped under KLU at 11.1 us instead of 1.04 us, so that corner would take
-about 1,600 CPU s with its repeat. It was held back because the CI run of commit ee3d86a had taken 8,907
-CPU s, close to the 10,000 s budget. A later run of commit 208f59b took 7,271 CPU s, so the change is
-left to the sampler's redesign, which moves the same start of tracking.
+The last driver is in the design, with the widths of ``OUTPUT_WIDTHS`` (PMOS 8.0, 5.3, 2.9, 1.6, 0.9 and
+0.5 um for bits 9 to 4, each NMOS about its PMOS divided by 1.48, bits 3 to 0 at minimum). On the drawn
+DAC it alone read 0.373 V at slow_hot on the short deck, all of it from the start of tracking, with no
+plate below -0.023 V. With the plate sharing of the previous note no plate falls below -0.046 V at any
+corner (table above). The driver's REFP inverters add 40 transistors. Leaving them out for bits 3 to 0,
+whose NMOS gates then took the buffered requests directly, read the same 0.054 V at slow_hot in 135
+against 138 CPU s, so every bit keeps them. The MSB trial settles more slowly, with its NMOS gates one
+inverter later and at REFP level (dac_driver bench, ``signoff sim`` at commit 50bc6fc and, before, at
+18c222c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dac_settling before
+     - dac_settling now
+   * - tt
+     - 6.27 ns
+     - 9.06 ns
+   * - slow_hot
+     - 9.32 ns
+     - 11.59 ns
+   * - slow_cold
+     - 9.33 ns
+     - 10.51 ns
+   * - fast_hot
+     - 4.68 ns
+     - 7.54 ns
+   * - fast_cold
+     - 5.47 ns
+     - 6.87 ns
 
 Conversion bench run time
 -------------------------
@@ -625,11 +727,11 @@ Three attempts are recorded. First, the offset, drift and leakage decks moved to
 17 % off each run with the same trip points. Second, the conversion bench's numerical options were
 measured on its first 3.5 us (the profile above): looser reltol and chgtol either saved nothing or
 stopped runs, and the trapezoidal rule took a fifth off at unchanged codes, which the bench now uses.
-Third, the offset bench was run at reltol 3e-4, which took 13 to 23 % off a sample and moved vos_mv by
-8 uV at tt and fast_hot sample 3, but lost the trip point of fast_hot sample 7, so the bench keeps 1e-4.
-What remains is device evaluation. The extracted comparator holds 105 transistors against the schematic's
-58, because each finger and dummy of the drawn core is a device of its own, and it made the conversion
-bench 23 % slower. The changes below brought the run under its budget.
+Third, the offset bench was run at reltol 3e-4, which took 13 to 23 % off a sample and moved vos_mv by 8
+uV at tt and fast_hot sample 3, but lost the trip point of fast_hot sample 7, so the bench keeps 1e-4.
+What remains is device evaluation. The extracted comparator holds 105 transistors against the
+schematic's 58, because each finger and dummy of the drawn core is a device of its own, and it made the
+conversion bench 23 % slower. The changes below brought the run under its budget.
 
 The decision bench now searches the trip point over +-1 mV in eight decisions instead of +-4 mV in ten,
 with the same step of 7.8 uV and the same five cycles a decision, and its transient ends at 3.9 us
@@ -649,64 +751,89 @@ of commit 7c90561, with trapezoidal integration at reltol 1e-3 as before, took 7
 slow_hot, 733 s at slow_cold and 828 s at fast_cold against 862 to 1,077 s, with every code and the
 common modes as before. At fast_hot the run stopped with a too-small time step at 1.04 us, as the latch
 fired for bit 3, and raising the iteration limit itl4 to 20 or 50 stopped it at the same instant. The
-bench therefore runs under KLU and repeats a run that stops that way once with ngspice's default
-solver, which at fast_hot costs the 37 s of the stopped run. KLU stopped the power and decision decks
-at 0.5 us and at 10 ps under gear at reltol 1e-4. The power deck instead takes trapezoidal integration
-at reltol 1e-3 with KLU, which ran at tt in 466 s against 945 s and read 102.4 uW against 100.4 uW.
-The offset bench's raw search now takes ten trials of four codes over the same +-16 mV instead of twelve
-of one code, and each transient ends a few nanoseconds after its last mark, which takes 0.23 us of
-3.54 us off a sample. At tt sample 1 the raw offset moved from -1.418 to -1.422 mV, within the new step
-of 15.6 uV, and every other figure stayed the same.
-Trapezoidal integration in the decision deck, at reltol 1e-4 as before, took 177 s against 223 s at
-slow_hot and 192 s against 261 s at slow_cold, found the same trip points, and read 6.783 ns against
-6.682 ns and 5.489 ns against 5.435 ns, so the deck now uses it and the figure errs on the long side. The
-linearity bench compiled the Verilator model in each of its ten samples, 12 CPU s each; it now runs the
-image that ``make build`` compiles once, and its ten samples took 26 CPU s against 151 s with the same
-figures.
-With all of these the sign-off run of commit ee3d86a took 8,907 CPU seconds against 11,629 s at commit
-7c90561, and 30 minutes on 8 cores. Every figure is as at 7c90561 except decision_time (6.783 ns against
-6.686 ns, from the integration method), power (102.42 uW against 100.36 uW, likewise) and offset_raw
-(-3.03 mV against -3.05 mV at tt, from the coarser raw search step).
+bench therefore runs under KLU and repeats a run that stops that way once with ngspice's default solver,
+which at fast_hot costs the 37 s of the stopped run. KLU stopped the power and decision decks at 0.5 us
+and at 10 ps under gear at reltol 1e-4. The power deck instead takes trapezoidal integration at reltol
+1e-3 with KLU, which ran at tt in 466 s against 945 s and read 102.4 uW against 100.4 uW. The offset
+bench's raw search now takes ten trials of four codes over the same +-16 mV instead of twelve of one
+code, and each transient ends a few nanoseconds after its last mark, which takes 0.23 us of 3.54 us off
+a sample. At tt sample 1 the raw offset moved from -1.418 to -1.422 mV, within the new step of 15.6 uV,
+and every other figure stayed the same. Trapezoidal integration in the decision deck, at reltol 1e-4 as
+before, took 177 s against 223 s at slow_hot and 192 s against 261 s at slow_cold, found the same trip
+points, and read 6.783 ns against 6.682 ns and 5.489 ns against 5.435 ns, so the deck now uses it and
+the figure errs on the long side. The linearity bench compiled the Verilator model in each of its ten
+samples, 12 CPU s each; it now runs the image that ``make build`` compiles once, and its ten samples
+took 26 CPU s against 151 s with the same figures. With all of these the sign-off run of commit ee3d86a
+took 8,907 CPU seconds against 11,629 s at commit 7c90561, and 30 minutes on 8 cores. Every figure is as
+at 7c90561 except decision_time (6.783 ns against 6.686 ns, from the integration method), power (102.42
+uW against 100.36 uW, likewise) and offset_raw (-3.03 mV against -3.05 mV at tt, from the coarser raw
+search step).
 
 The drawn DAC added three costs and removed none. The DAC configuration (``signoff/cdac.toml``) runs
-DRC, LVS and extraction of the array and the DAC weights deck at three corners in about 20 s of wall time
-on two jobs, 14 s of it the weights deck; ``make wiring`` reads the comparator's extracted pairs in a few
-seconds. The conversion bench at tt on the extracted DAC took 598 CPU s and 47,671 time points against
-632 s and 49,026 points on the schematic DAC at commit 208f59b, so the drawn array costs the conversion
-nothing that the time points show. The power bench needed its time step capped at 0.1 ns (note above)
-and rose to 686 s. The linearity bench (24 s) and the dynamic bench (32 s) run the model, whose cost does
-not depend on where the weights come from. The sign-off run of commit 5b84737 took 8,772 CPU seconds
-(8,686 s user and 87 s system) and 25 minutes of wall time on 8 cores, with the longest single run a
-power run at 686 s.
+DRC, LVS and extraction of the array and the DAC weights deck at three corners in about 20 s of wall
+time on two jobs, 14 s of it the weights deck; ``make wiring`` reads the comparator's extracted pairs in
+a few seconds. The conversion bench at tt on the extracted DAC took 598 CPU s and 47,671 time points
+against 632 s and 49,026 points on the schematic DAC at commit 208f59b, so the drawn array costs the
+conversion nothing that the time points show. The power bench needed its time step capped at 0.1 ns
+(note above) and rose to 686 s. The linearity bench (24 s) and the dynamic bench (32 s) run the model,
+whose cost does not depend on where the weights come from. The sign-off run of commit 5b84737 took 8,772
+CPU seconds (8,686 s user and 87 s system) and 25 minutes of wall time on 8 cores, with the longest
+single run a power run at 686 s.
+
+The DAC driver of commit 50bc6fc holds 84 more transistors (REFP inverters and plate sharing), and three
+benches in CI hold it. Each was measured with ``signoff sim`` at that commit under ``/usr/bin/time`` on
+a machine shared with other runs, user and system time of the whole command. The conversion bench took
+725, 633, 782, 823 and 695 CPU s at tt, slow_hot, slow_cold, fast_hot and fast_cold, 3,658 s against the
+3,142 s of the sign-off run of commit 5b84737. The decision bench took 191 s at slow_hot and 174 s at
+slow_cold against 347 s for the pair, and the power bench 635 s under gear at commit c71e2ee against 686
+s. On the short deck at slow_hot a ``rusage all`` profile read 13,053 time points and 44,988 iterations
+with the sharing switches and 13,031 and 44,742 without them, and 104 s against 88 s of matrix load, so
+the added time is the evaluation of the added devices, not a smaller time step. No conversion run
+stopped under KLU, so none was repeated with the default solver. The earlier driver's stop at 11.1 us at
+fast_hot was met with the 60 kOhm sampling-gate resistor in place as well, which is not in the design,
+and its cause was not found. Added to the 8,772 s of commit 5b84737, with the decision runs of the
+comparator configuration counted like those of the converter, these give about 9,300 CPU s for the whole
+CI run, under the 10,000 s budget. The whole CI run has not been repeated.
 
 Floating plates beside each other in the drawn DAC
 --------------------------------------------------
 The six bit lines under each centre column run side by side for 128 um on Metal3, 0.43 um apart, so the
 small bits couple more to each other than to their own units. The extraction puts 26.6 fF between BP0
-and BP1, 43.5 fF between BP1 and BP2 and 10.4 fF between BP0 and BPT, against a unit of 6.4 fF and 4.3 fF
-from BP0 to VSS (``signoff extract signoff/cdac.toml cdac`` at commit 0099db4). While the drivers hold
-the plates the couplings cost nothing, because every line is driven. While a plate floats, at the start
-of tracking and after it, it follows its neighbours. The conversion bench at tt read plate_excursion
-0.304 V, with BP0 at 1.504 V and BN0 at -0.251 V, against 0.229 V with the schematic DAC (bn5 at 1.429
-V), and 0.261 V at fast_hot against 0.161 V (``signoff sim`` of the conversion bench, commits 9f80d16 and
-208f59b). The codes stay exact. The row was already missed at its corners, and the fix that its pending
-entry names, a start of tracking that leaves no plate floating, removes this path as well, so the
-lines were not spread apart.
+and BP1, 43.5 fF between BP1 and BP2 and 10.4 fF between BP0 and BPT, against a unit of 6.4 fF and 4.3
+fF from BP0 to VSS (``signoff extract signoff/cdac.toml cdac`` at commit 0099db4). While the drivers
+hold the plates the couplings cost nothing, because every line is driven. While a plate floats, at the
+start of tracking and after it, it follows its neighbours. The conversion bench at tt read
+plate_excursion 0.304 V, with BP0 at 1.504 V and BN0 at -0.251 V, against 0.229 V with the schematic DAC
+(bn5 at 1.429 V), and 0.261 V at fast_hot against 0.161 V (``signoff sim`` of the conversion bench,
+commits 9f80d16 and 208f59b). The codes stay exact. The lines were not spread apart. The DAC driver now
+joins the plates of each side while the drivers are off, on switches that hold the small bits faster
+than their lines couple, so no plate floats at the start of tracking (Bottom plates above VDD at the
+start of tracking). From the opening of PHI_S to the rising edge of cycle 4 the plates of a side still
+float, but joined, all at the sampled input.
 
 Power bench on the drawn DAC
 ----------------------------
-With the extracted DAC in place, the power deck under trapezoidal integration at reltol 1e-3 with KLU and
-its time step capped at 0.2 ns stopped with a too-small time step at 1.108 us, at the start of the
-second conversion's tracking, with ngspice naming node vdd. The same deck without KLU stopped at the same
-instant, and at reltol 1e-4 with KLU it stopped at 1.143 us. Gear at reltol 1e-3 with KLU ran through
-(107.61 uW, 501 CPU s), and trapezoidal integration with the step capped at 0.1 ns ran through as well
-(106.91 uW, 625 CPU s). Each of these was ``signoff sim`` of the power bench at tt on the working tree
-after commit a5b37be. With the redrawn core (commit 0099db4) gear with the 0.2 ns cap stopped at 0.501
-us in the sign-off run, with and without KLU, while a cap of 0.1 ns ran through both under trapezoidal
-integration with KLU (107.27 uW, 657 CPU s) and under gear (107.54 uW, 665 CPU s). The deck now takes
-trapezoidal integration with the 0.1 ns cap, the one setting that ran through on both cores. The power
-rose from 102.4 uW, mostly from the bottom-plate capacitance of the drawn DAC (about 2 fF a unit to
-VSS) and the 337 fF of bit-line coupling that each top plate carries, which switch with the plates.
+With the extracted DAC in place, the power deck under trapezoidal integration at reltol 1e-3 with KLU
+and its time step capped at 0.2 ns stopped with a too-small time step at 1.108 us, at the start of the
+second conversion's tracking, with ngspice naming node vdd. The same deck without KLU stopped at the
+same instant, and at reltol 1e-4 with KLU it stopped at 1.143 us. Gear at reltol 1e-3 with KLU ran
+through (107.61 uW, 501 CPU s), and trapezoidal integration with the step capped at 0.1 ns ran through
+as well (106.91 uW, 625 CPU s). Each of these was ``signoff sim`` of the power bench at tt on the
+working tree after commit a5b37be. With the redrawn core (commit 0099db4) gear with the 0.2 ns cap
+stopped at 0.501 us in the sign-off run, with and without KLU, while a cap of 0.1 ns ran through both
+under trapezoidal integration with KLU (107.27 uW, 657 CPU s) and under gear (107.54 uW, 665 CPU s). The
+deck now takes trapezoidal integration with the 0.1 ns cap, the one setting that ran through on both
+cores. The power rose from 102.4 uW, mostly from the bottom-plate capacitance of the drawn DAC (about 2
+fF a unit to VSS) and the 337 fF of bit-line coupling that each top plate carries, which switch with the
+plates.
+
+With the plate-sharing driver of commit 50bc6fc the deck under trapezoidal integration with KLU stopped
+with a too-small time step at 0.965 us at tt, as the latch fired for bit 4 of the first conversion,
+with ngspice naming node vdd (``signoff sim`` of the power bench). Run by hand on the same netlist,
+trapezoidal integration with the default solver ran through (108.92 uW, 833 CPU s), and gear at
+reltol 1e-3 with KLU and the 0.1 ns cap ran through as well (109.32 uW, 616 CPU s). The deck now takes
+gear with KLU, the cheaper of the two, which on the redrawn core had also run through with the 0.1 ns
+cap. Through ``signoff sim`` at tt (commit c71e2ee) it reads 109.32 uW in 635 CPU s.
 
 Ideal quantizer SNDR
 --------------------

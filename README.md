@@ -37,6 +37,14 @@ the linearity bench takes from the extracted DAC with each of its ten mismatch d
 lists every row that is not met, with its reason. The datasheet (`doc/datasheet.rst`) gives every row
 with its corner.
 
+The DAC driver changed after that run (commit 50bc6fc): its NMOS gates come from REFP-supplied inverters,
+and the plates of each side are joined while the drivers are off. The conversion, decision and DAC
+driver benches were run again at every corner that their rows name with `signoff sim` at that commit,
+and the power bench at commit c71e2ee, which takes the power deck under gear. The rows power, cm_low,
+cm_high and plate_excursion below give those figures. The codes and the model
+agreement stay exact, decision_time reads 7.069 ns at slow_hot and dac_settling 11.59 ns at slow_hot
+(at most 20 ns). The whole sign-off run has not been repeated.
+
 | Row | Limit | Worst figure | Source |
 |---|---|---|---|
 | offset_az | within 1.9 mV, mean and 3 sigma | -1.167 mV at fast_hot, 20 samples a corner | extracted core |
@@ -48,15 +56,15 @@ with its corner.
 | dnl | at most 0.5 LSB | 0.219 LSB, 10 DAC mismatch samples | model, weights of the extracted DAC |
 | inl (stretch) | at most 0.5 LSB | 0.202 LSB | model, weights of the extracted DAC |
 | sndr | at least 57 dB | 61.46 dB at slow_hot, comparator noise an estimate from .noise | model, weights of the extracted DAC |
-| power | at most 400 uW | 108.9 uW at tt | extracted core and DAC, gate-level logic |
+| power | at most 400 uW | 109.32 uW at tt | extracted core and DAC, gate-level logic |
 | logic_bench, reset | 0 | 0, 0 | model and RTL in Icarus |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | 9.227 ns, 0.099 ns, 0 | routed netlist |
 | preamp_gain (project) | at least 12 | 15.90, lowest of the five corners | extracted core |
 | offset_az_high_cm (project) | within 1.9 mV | -1.186 mV at fast_hot | extracted core |
 | trip_shift (project) | within 0.1 mV | 0.0989 mV at fast_hot | extracted core |
-| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5064 V at slow_hot, 0.5921 V at slow_cold | extracted core and DAC |
+| cm_low, cm_high (project) | 0.503 to 0.598 V | 0.5066 V at slow_hot, 0.5922 V at slow_cold | extracted core and DAC |
 | tracking_spread (project) | at most 0.1 ns | 0.0904 ns | schematic sampler, extracted DAC |
-| plate_excursion (project) | at most 0.1 V | 0.448 V at slow_cold, unmet | extracted core and DAC in the whole converter |
+| plate_excursion (project) | at most 0.1 V | 0.0545 V at slow_hot | extracted core and DAC in the whole converter |
 | hv_gate_max (project) | at most 3.6 V | 3.738 V at fast_hot, unmet | schematic |
 
 The comparator configuration passes DRC, LVS and capacitance extraction of the drawn core (6,079 um2),
@@ -71,7 +79,8 @@ seconds of each bench, counted from its run folders by `tools/run_seconds.py`, a
 run: conversion 3,142, offset 3,012, power 686, drift 573, decision 347 in eggzero and 346 in the
 comparator configuration, flow 209, leakage 113, sampler 60, DAC driver 52, dynamic 32, linearity 24,
 DAC weights 14, 8,615 s over all benches. The longest single run was a power run at 686 s, under the
-20-minute limit.
+20-minute limit. The benches that hold the DAC driver of commit 50bc6fc took about 500 CPU s more
+in all (design notes, CI budget), about 9,300 s for the whole run, which has not been repeated.
 
 ## Use
 
