@@ -159,7 +159,7 @@ Operating conditions
 At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
 source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
 part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
-3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 5b84737), against the project's 3.6 V
+3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit f15d1b1), against the project's 3.6 V
 limit, which stays open in ``signoff/pending``.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
@@ -262,7 +262,7 @@ drivers reach the reset code.
 Performance
 -----------
 
-The figures below are from the sign-off run of commit 5b84737: ``.ci/run`` in a clean clone with an empty
+The figures below are from the sign-off run of commit f15d1b1: ``.ci/run`` in a clean clone with an empty
 HOME, which runs ``make test``. A limit is a maximum of the magnitude unless it says "at least". A
 corner named in the table is the worst one of those that the row covers. "Extracted core" means that
 the bench ran the comparator's extracted netlist, "extracted DAC" that it ran the DAC's extracted
@@ -272,10 +272,6 @@ array, and the linearity and dynamic benches take the model's capacitor weights 
 with each of ten mismatch draws for the dnl and inl rows.
 Note that the sign-off report labels every eggzero row "on the schematic", because the top level is a
 schematic, even where it holds the extracted comparator.
-The DAC driver changed after that run, so the rows dac_settling, cm_low, cm_high and plate_excursion
-give the figures of commit 50bc6fc, from ``signoff sim`` of the DAC driver and conversion benches at
-every corner. The power row gives that of the power bench at tt at commit c71e2ee, which takes gear
-integration. The codes and the model agreement stay exact there, and decision_time reads the same.
 
 The rows of the specification:
 
@@ -290,7 +286,7 @@ The rows of the specification:
      - Source
    * - Offset after auto-zero, mean and 3 sigma (offset_az)
      - +-1.9 mV
-     - -1.167 mV (from -1.167 to 0.947 mV over the corners)
+     - -1.170 mV (from -1.170 to 0.951 mV over the corners)
      - every corner, 20 samples each
      - extracted core
    * - Offset without auto-zero, mean and 3 sigma (offset_raw, printed)
@@ -315,7 +311,7 @@ The rows of the specification:
      - transistors, extracted core and DAC
    * - Decision time, 0.5 mV beyond the trip point after a full-scale residue (decision_time)
      - 15 ns
-     - 7.07 ns (5.77 ns at slow_cold)
+     - 7.07 ns (5.78 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DNL, capacitor weights from ten DAC mismatch runs (dnl)
@@ -387,12 +383,12 @@ The project's own rows, which hold the blocks to the budgets that the rows above
      - transistors, extracted core and DAC
    * - Preamplifier gain at the latch inputs (preamp_gain)
      - at least 12
-     - 15.9 (up to 47.7)
+     - 15.9 (up to 47.4)
      - every corner, 20 samples each
      - extracted core
    * - Offset after auto-zero at 0.50 V input common mode (offset_az_high_cm)
      - +-1.9 mV
-     - -1.186 mV (from -1.186 to 0.976 mV)
+     - -1.190 mV (from -1.190 to 0.980 mV)
      - every corner, 20 samples each
      - extracted core
    * - Trip shift after ten trials at +-0.9 FS (trip_shift)
@@ -464,7 +460,7 @@ The drawn comparator core, in its own sign-off configuration:
      - Source
    * - Decision time on the drawn core alone (decision_time)
      - 15 ns
-     - 7.04 ns (5.74 ns at slow_cold)
+     - 7.04 ns (5.75 ns at slow_cold)
      - slow_hot, slow_cold
      - extracted core
    * - DRC, the kit's KLayout deck

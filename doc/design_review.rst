@@ -248,13 +248,24 @@ findings that the drawn DAC and the redrawn core answer.
      - ``cells/cdac_gen.py`` lists 132 dummies a side with both plates on VSS, and the layout draws the
        ring around each core.
      - lvs of ``signoff/cdac.toml``; the cdac_dnl row
+   * - R3
+     - At the start of tracking the bottom plates floated at the last trial code, and the plates at REFN
+       charged first and lifted the top plate, so the plates at REFP followed it above VDD (0.448 V at
+       slow_cold on the drawn DAC). At trial edges the cleared plate fell faster than the set plate
+       rose, and plates held at REFN followed the dip below VSS.
+     - serious
+     - While the drivers are off, each plate is joined to its side's sharing node, so every plate of a
+       side starts tracking from one voltage and none floats against a moving top plate. Each output
+       NMOS gate comes from an inverter on REFP, with the NMOS widths matched to the PMOS.
+     - plate_excursion at every corner (conversion bench); dac_settling; the design notes (Bottom plates
+       above VDD at the start of tracking, Bottom plates below VSS in the trials)
    * - R4
      - The pending list and the design notes cited two branches that are not in the repository, so
        their attempts could not be repeated from it.
      - minor
      - Each attempt is described in the design notes by the change made to the cell or its generator,
        and the level shifter attempt by the commit that holds it (52d5597, reverted in 413f53a). The
-       driver change waits for the sampler's redesign, which moves the same start of tracking.
+       driver change is in the design, with plate sharing (R3).
      - the design notes (Bottom plates above VDD at the start of tracking, Bottom plates below VSS in
        the trials, Level shifter gate overshoot); CI CPU seconds in the README
    * - L2

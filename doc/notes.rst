@@ -934,7 +934,28 @@ hv_gate_max (3.738 V at fast_hot) and bootstrap_hold_vgs (12.4 mV at fast_cold) 
 well, both listed in that commit's pending list with their attempts. Every other row was met, among them
 tracking_spread 0.0194 ns and tracking_tau 1.90 ns at slow_hot, the bootstrap's gate line 2.80 V, VB
 1.86 V, the regulator's rows, sampler_sfdr 91.0 dB and trip_shift 0.0992 mV, and every fault was
-caught. The work is whole in those commits and can be brought back with
-``git revert`` of the commit that adds this note. What it needs before it lands is a tracking spread
-within 0.02 ns that leaves cm_low and trip_shift met, a turn-off whose speed holds over the corners,
-and a conversion bench that fits the CPU budget.
+caught. The matched driver with plate sharing came back alone in commit 5085c9f, because it met
+plate_excursion at every corner without the bootstrap (note "Bottom plates above VDD at the start of
+tracking").
+
+The next round, commits 72bdfdd to 1b8d1ce (joined to main by a merge that keeps main's files), mended
+all three. A turn-off set by a 1 kOhm rppd and a bypass that closes as the dummy gates rise brought
+plate_excursion to 0.028 V at fast_cold, a 28.8 pF VCM capacitor with halves of about 245 kOhm set 4.2
+mV above the midpoint brought tracking_spread to 0.017 ns and cm_low to 0.507 V at fast_hot, and the
+sampler bench fell to 236 s and the decision deck to 332 s. Its sign-off run (commit 6e33e7e) met every
+row except the two open ones and sampler_sfdr, whose deck stopped at slow_hot and now runs through, but
+took 10,931 CPU seconds. The conversion bench took 4,705 s, 1,248 s of it at fast_cold, which stops
+under trapezoidal integration and runs through only under gear. With the offset deck under trapezoidal
+integration (below) it would take about 10,000 s, so it stays out of main until the conversion bench
+runs through at every corner under trapezoidal integration or costs less another way. The design notes
+of commit 1b8d1ce describe each change with its figures and runs.
+
+Offset deck under trapezoidal integration
+-----------------------------------------
+At fast_hot over 20 samples, the offset deck under trapezoidal integration at reltol 1e-4 with KLU found
+every auto-zeroed, raw and high-common-mode trip point within one search step (7.8 uV) of gear, and the
+preamp gain 0.1 % lower, in 485 CPU s for the 20 samples, about a quarter less than gear (``signoff sim``
+of the offset bench at commit 6e33e7e with the deck changed, against its sign-off run). The offset and
+drift decks now take it. In the sign-off run of commit f15d1b1 the offset bench took 2,074 CPU s and
+the drift bench 441 s, against 3,012 s and 573 s at commit 5b84737, and offset_az read -1.170 mV at
+fast_hot against -1.167 mV.
