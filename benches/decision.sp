@@ -4,6 +4,7 @@ Comparator decision time after a full-scale residue
 .include ../cells/latch.spice
 .include ../cells/level_shifter.spice
 .include ../cells/sampler.spice
+.include ../cells/bootstrap.spice
 .include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
 .include ../cells/dac_driver.spice
@@ -94,9 +95,16 @@ Bminus input_minus_source 0 v=input_common_mode-v(difference)/2
 Rplus input_plus_source vinp 50
 Rminus input_minus_source vinn 50
 
+* Stand in for the VB regulator with a source at its settled level behind its output
+* capacitor, because with the regulator the operating point converged only through the
+* transient fallback and one run took over 600 s. The regulator has its own bench.
+VVB vb_source 0 1.925
+RVB vb_source vb 1k
+CVB vb 0 20p
+
 * circuit under test
 Xsampler vinp vinn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt
-+ phi_s vdd vddhv 0 sampler
++ phi_s vb vdd 0 sampler
 Xclamp topp topn phi_top refp refn vdd vddhv 0 top_clamp
 Xcdac topp topn bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 bnt 0 cdac
 Xdriver up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 drv

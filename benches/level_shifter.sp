@@ -15,15 +15,10 @@ XBUFFER in control vdd 0 sg13g2_buf_2
 
 XSHIFTER in out outb vdd vddhv 0 level_shifter
 
-* Load OUT with the sampler's bottom-plate switch gates of both sides, channels
-* held at the input common mode, and with its dummy gate inverter.
+* Load OUT with the gates of both top-plate clamps, channels held at VCM. This is
+* the heaviest load of any shifter since the bootstraps drive the sampling switches.
 VCHANNEL channel 0 0.55
-XLOADWIDE channel out channel 0 sg13_hv_nmos w=190u l=0.6u ng=48
-XLOADBIT2 channel out channel 0 sg13_hv_nmos w=0.75u l=0.6u ng=2
-XLOADBIT1 channel out channel 0 sg13_hv_nmos w=0.3u l=0.77u ng=2
-XLOADBIT0 channel out channel 0 sg13_hv_nmos w=0.6u l=1.53u ng=4
-XLOADINVERTERN dummy out 0 0 sg13_hv_nmos w=1u l=0.6u
-XLOADINVERTERP dummy out vddhv vddhv sg13_hv_pmos w=8u l=0.6u ng=2
+XLOADCLAMPS channel out channel 0 sg13_hv_nmos w=48u l=0.6u ng=8
 
 .tran 20p 110n
 

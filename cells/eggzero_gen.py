@@ -43,7 +43,8 @@ def main():
     lines += [
         "",
         "* blocks",
-        f"Xsampler VINP VINN {positive} {negative} phi_s_b VDD VDDHV VSS sampler",
+        f"Xsampler VINP VINN {positive} {negative} phi_s_b vb VDD VSS sampler",
+        "Xregulator vb REFP VDDHV VDD VSS vb_regulator",
         "Xclamp topp topn phi_top_b REFP REFN VDD VDDHV VSS top_clamp",
         f"Xcdac topp topn {positive} {negative} VSS cdac",
         f"Xdriver {names('up{}_b', BITS)} {names('dn{}_b', BITS)} drv_b {positive} {negative} REFP REFN VDD VSS dac_driver",

@@ -27,7 +27,7 @@ XNAN OUTBBUF NODEX VSS VSS sg13_hv_nmos w=1.5u l=0.6u $ same as XNAP
 XPAN OUTBBUF NODEX VDDHV VDDHV sg13_hv_pmos w=1u l=0.6u $ same as XPAP
 
 * output inverters
-XNBP OUT OUTBUF VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ drives about 0.6 pF of switch gates
+XNBP OUT OUTBUF VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ drives the top-plate clamp gates, about 0.15 pF
 XPBP OUT OUTBUF VDDHV VDDHV sg13_hv_pmos w=12u l=0.6u ng=4 $ twice the NMOS for equal edges
 XNBN OUTB OUTBBUF VSS VSS sg13_hv_nmos w=6u l=0.6u ng=2 $ matches OUT for symmetric core load
 XPBN OUTB OUTBBUF VDDHV VDDHV sg13_hv_pmos w=12u l=0.6u ng=4 $ matches OUT

@@ -14,6 +14,6 @@ XDIVIDERP REFP vcm VSS rppd w=0.5u l=240u $ 125 kohm, 4 uA from the reference
 XDIVIDERN vcm REFN VSS rppd w=0.5u l=240u $ same as XDIVIDERP
 
 * vcm decoupling
-XDECOUPLE vcm VSS cap_cmim w=80u l=80u $ 9.6 pF, stiff against the top-plate charge
+XDECOUPLE vcm VSS cap_cmim w=113u l=113u $ 19.2 pF, so a common-mode step moves VCM and the clamp resistance half as much
 
 .ends top_clamp

@@ -17,8 +17,12 @@ Design
      - Circuit
    * - Sampler
      - ``sampler``
-     - sg13_hv NMOS bottom-plate switches, each scaled to its bit's capacitance, with their gates
-       driven from VDDHV through a level shifter
+     - sg13_hv NMOS bottom-plate switches, each scaled to its bit's capacitance, and a bootstrap a
+       side that holds their gate line at VSS in hold and VB above the input while PHI_S is high
+   * - VB regulator
+     - ``vb_regulator``
+     - VB = 11/6 x REFP (1.925 V) from VDDHV, an hv PMOS error amplifier with a PMOS pass device, a
+       divider of eleven like rhigh units and 20 pF of cap_cmim on VB
    * - Top-plate clamps
      - ``top_clamp``
      - sg13_hv NMOS switches to VCM, the rppd divider that makes VCM from REFP and REFN
@@ -156,11 +160,15 @@ Operating conditions
      -
      - MHz
 
-At VDDHV above 3.3 V the sg13_hv switch gates and level-shifter devices see up to VDDHV between gate and
-source, which is above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the
-part. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max reads
-3.738 V at fast_hot with VDDHV at 3.6 V (sign-off run of commit 5b84737), against the project's 3.6 V
-limit, which stays open in ``signoff/pending``.
+At VDDHV above 3.3 V the devices that switch VDDHV see up to VDDHV between gate and source, which is
+above the kit's 3.3 V gate rating at 27 C. This is the gate-voltage exception of the part. It covers the
+two level shifters (PHI_TOP in ``top_clamp`` and PHI_AZ in ``preamp``), the top-plate clamp switches and
+the auto-zero switches whose gates they drive. The sampling switches and the bootstraps never see VDDHV:
+their largest gate voltage is 2.83 V at fast_cold with VB at 2.0 V, and the VB regulator's devices stay
+below 3.0 V. Switching overshoot in the level shifters adds up to 0.14 V for about 50 ps: hv_gate_max,
+measured on the PHI_TOP level shifter, the clamps and the bootstraps, reads 3.738 V at fast_hot with
+VDDHV at 3.6 V, against the project's 3.6 V limit, which stays open in ``signoff/pending``. The PHI_AZ
+shifter is the same cell with a lighter load and no bench measures it.
 Keep VDDHV at 3.3 V where the lifetime of the part matters more than the drive margin.
 
 Pins
@@ -196,6 +204,15 @@ Pins
    * - VDD, VDDHV, VSS
      - supply
      - core, switch drive, ground
+
+Input current
+-------------
+
+Each input pin charges its side's bottom plates while PHI_S is high, and the bootstrap of that side also
+draws its charge through the pin. Averaged over a conversion with the input held, the bootstrap and the
+switch channels take 1.39 uA at an input of 0 V and 1.71 uA at 1.05 V at tt, and up to 2.24 uA at
+slow_cold (sampler bench, 50 Ohm source). The DAC's own sampling charge comes on top of that and depends
+on the previous code. Drive the inputs from a source that settles within the 107 ns of tracking.
 
 Transfer function
 -----------------

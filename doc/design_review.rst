@@ -273,3 +273,54 @@ findings that the drawn DAC and the redrawn core answer.
        column carry the top plate over the ring. The dummies' TopMetal1 is tied to VSS through TopVia1
        beyond the ring's corners. TopMetal2 sets the pitch at 4.0 um.
      - drc of ``signoff/cdac.toml``
+
+The plan for the bootstrapped input switch was read against the sampler as built and the bottom-plate
+figures of the drawn DAC. The rows below are its findings and the fixes that the bootstrap, the VB
+regulator and the DAC driver brought.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - At the start of tracking the bottom plates floated at the last trial code, and the plates at REFN
+       charged first and lifted the top plate, so the plates at REFP followed it above VDD (0.448 V at
+       slow_cold on the drawn DAC). At trial edges the cleared plate fell faster than the set plate
+       rose, and plates held at REFN followed the dip below VSS.
+     - serious
+     - While the drivers are off, each plate is joined to its side's sharing node, so every plate of a
+       side starts tracking from one voltage and none floats against a moving top plate. Each output
+       NMOS gate comes from an inverter on REFP, with the NMOS widths matched to the PMOS.
+     - plate_excursion at every corner (conversion bench); dac_settling; the design notes (Bottom plates
+       above VDD at the start of tracking, Bottom plates below VSS in the trials)
+   * - R6
+     - hv_gate_max had a limit equal to the highest VDDHV, and the sampling gate sat at that rail, so any
+       coupling took it over.
+     - minor
+     - The bootstrap holds the sampling gate at the input plus VB, at most 2.83 V. The row now judges the
+       PHI_TOP level shifter, the clamps and the bootstraps, and the shifter's own overshoot keeps it
+       open at 3.738 V.
+     - hv_gate_max and bootstrap_gate_line (sampler bench); the datasheet's gate-voltage exception;
+       ``signoff/pending``
+   * - L4
+     - An lv switch bootstrapped by VDD, or an hv switch bootstrapped by VDDHV, overstresses its gate,
+       and an hv switch bootstrapped by VDD does not conduct at the top of the input range at ss and
+       -40 C.
+     - serious
+     - sg13_hv switches with VB = 11/6 x REFP from a regulator on VDDHV, whose stability and start-up
+       have rows of their own. Every bootstrap and regulator device stays under the sg13_hv model's
+       3.0 V.
+     - bootstrap_vb, bootstrap_gate_line at VB 2.0 V, tracking_tau and bootstrap_turn_on at VB 1.8 V
+       (sampler bench); vb_low, vb_high, vb_startup, vb_overshoot, vb_gate_max and vb_drain_max
+       (regulator bench)
+   * - L7
+     - A 64-conversion sampler distortion bench could cost about 1,000 CPU s a corner.
+     - minor
+     - 32 conversions at slow_hot on the sampler, clamps and DAC alone, read through ideal switches of
+       the bench. It costs under 100 CPU s, so it runs in CI.
+     - sampler_sfdr (at least 70 dB); CPU seconds of the CI run in the README

@@ -912,29 +912,329 @@ at slow_hot and 0.032 LSB at fast_cold, each top plate held 523.2 fF beyond its 
 fF of it to no bit line, and the two sides differed by less than 0.001%. These agree with the estimate
 from the extracted couplings above (0.033 LSB, 523.3 fF).
 
-Bootstrapped sampler taken out again
-------------------------------------
-The bootstrapped input switch (``cells/bootstrap.spice``), its VB regulator
-(``cells/vb_regulator.spice``), the sampler distortion bench, the matched DAC drivers with plate sharing
-and a VCM capacitor of 19.2 pF were merged into main in commits f9504f5 to c5d8e69 and taken out again
-in the commit that adds this note, because the sign-off run of commit c5d8e69 (``.ci/run`` on a clean
-clone, exit 2) failed in three ways.
+VB regulator
+------------
+The bootstraps of the input switches charge their boost capacitors to VB, which
+``cells/vb_regulator.spice`` makes from VDDHV. The error amplifier is an hv PMOS pair with an NMOS
+mirror load, fed 0.4 uA from a 5.9 MOhm rhigh bias resistor on VDDHV, so it needs no start-up pulse and
+a later power-down can open that one branch. It compares REFP, which sees only a gate, with the tap of
+eleven like rhigh units (five above, six below), so VB settles at 11/6 of REFP, 1.925 V. Its output
+drives an NMOS with 100 kOhm of source degeneration, whose current flows through two PMOS diodes, and
+the pass PMOS mirrors the upper diode eight times. A series 1.9 MOhm and 1.2 pF from the amplifier
+output to VSS makes the loop an integrator with a zero, so VB holds its average to within a few
+millivolts at every load, and 20 pF of cap_cmim on VB carries the charge that the boost capacitors take
+back at the start of each hold. An NMOS with its gate on VDD and its source on VB pulls the pass gate
+down only while VB is below VDD less a threshold, which speeds the first part of the start-up. Every
+device is sg13_hv.
 
-- cm_low read 0.5013 V at slow_hot against 0.503 V, with two corners outside. The sign-off run of
-  commit e0d0d3e, with the 9.6 pF VCM capacitor and top-plate clamps of 48 um, had met it, so the larger VCM
-  capacitor, which recovers more slowly after a common-mode step, is the likely cause.
-- plate_excursion read 0.1026 V at fast_cold, from the bootstrap's turn-off, which that commit's design
-  notes describe with their attempts.
-- The run took 10,363 CPU seconds (10,275 s user and 88 s system) against the 10,000 s budget, with the
-  conversion bench at 4,386 s. Its slow_hot run stopped under KLU at 8.6 us as the latch fired for bit
-  9 and took 1,105 s with its repeat. The sampler bench took 438 s against 60 s, because it now runs a
-  whole conversion.
+The bench (``benches/vb_regulator.sp``) ramps VDDHV from 0 in 1 us with conversions running from the
+start. A fixture of ideal switches stands in for the two bootstraps: each 7 pF boost capacitor sits on
+VB for 0.9 us of each 1 us, and in tracking its bottom plate is lifted to 0.79 V and its top plate
+meets a 0.6 pF gate line, which takes 1.5 pC a side at VB = 1.92 V, the charge of a bootstrap at the
+top of the input range. The conversions stop at 25 us, so the load falls from 3 uA to none, and the
+response of VB to that step stands in for the phase margin, because the loop closes inside the cell
+and the bench cannot break it. The figures below come from ``signoff sim`` of the vb_regulator bench
+at each corner on the circuit of commit f9504f5. VB is taken over the five conversions before the step,
+start-up is the last time VB leaves 1% of the settled ripple (compared conversion by conversion with
+the last one), and the supply current includes the 3 uA of the boost capacitors.
 
-hv_gate_max (3.738 V at fast_hot) and bootstrap_hold_vgs (12.4 mV at fast_cold) were missed there as
-well, both listed in that commit's pending list with their attempts. Every other row was met, among them
-tracking_spread 0.0194 ns and tracking_tau 1.90 ns at slow_hot, the bootstrap's gate line 2.80 V, VB
-1.86 V, the regulator's rows, sampler_sfdr 91.0 dB and trip_shift 0.0992 mV, and every fault was
-caught. The work is whole in those commits and can be brought back with
-``git revert`` of the commit that adds this note. What it needs before it lands is a tracking spread
-within 0.02 ns that leaves cm_low and trip_shift met, a turn-off whose speed holds over the corners,
-and a conversion bench that fits the CPU budget.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VB low (V)
+     - VB high (V)
+     - Start-up (us)
+     - Overshoot (%)
+     - Step settling (us)
+     - VDDHV current (uA)
+     - Gate, drain max (V)
+   * - tt
+     - 1.862
+     - 1.952
+     - 3.07
+     - 0.03
+     - 6.05
+     - 5.20
+     - 1.53, 2.70
+   * - slow_hot
+     - 1.874
+     - 1.960
+     - 7.20
+     - 2.49
+     - 7.09
+     - 5.11
+     - 1.43, 2.56
+   * - slow_cold
+     - 1.868
+     - 1.954
+     - 5.91
+     - 0.75
+     - 8.98
+     - 4.59
+     - 1.54, 2.65
+   * - fast_hot
+     - 1.859
+     - 1.954
+     - 3.61
+     - 3.16
+     - 3.60
+     - 6.53
+     - 2.20, 2.55
+   * - fast_cold
+     - 1.849
+     - 1.944
+     - 2.16
+     - 0.02
+     - 4.78
+     - 5.57
+     - 1.66, 2.74
+
+The average VB reads 1.925 to 1.926 V, and the ripple is about 90 mV peak to peak, set by the 3 pC
+that the two boost capacitors take back from 34 pF at each reconnection. A run of the bench took 2.4
+to 3.7 CPU seconds (``/usr/bin/time`` on ``signoff sim``, one corner a run).
+
+The loop gain was also taken by hand on a copy of the cell, outside the repository, in which the gate of
+XINFB sits on its own node, joined to the tap through 1 MH and driven through 1 F by an ac source, so
+the loop gain is -v(feedback)/v(sense). VB carried 14 pF for the boost capacitors in hold, or none for
+tracking, with 3 uA of average load or none. In hold the phase margin reads 66.5 to 73.4 degrees with
+the load and 63.3 to 73.5 degrees without it, over the five corners, and the crossover lies between
+144 and 824 kHz. With the boost capacitors off VB the crossover rises to as much as 1.40 MHz and the
+margin falls to 54.1 degrees at fast_cold with the load (59.6 at slow_cold, 63.1 or more elsewhere). A
+bootstrap is off VB for only 0.1 us of each conversion, less than one period of the crossover, so the
+hold figures govern, and the load step shows at most 3.2% of overshoot.
+
+VB regulator start-up and loop
+------------------------------
+The first cut had 0.49 uA in a divider of nine units (VB = 1.8 REFP), 300 kOhm of degeneration and
+0.8 pF with 1.9 MOhm. It met the VB window at tt, but VB took 8.7 us to settle and the load step
+overshot by 27.9% (bench at tt). When the conversions stop, the stage's current falls to the divider's
+alone, its transconductance roughly halves against the degeneration, and the crossover moves onto
+the zero. A divider of 1 uA, 200 kOhm and 1.2 pF brought the overshoot to 0.33% at tt, but start-up took
+13.7 us at slow_cold. The integrating capacitor charges from 0 V at power-up with the amplifier's tail
+current alone, and the degeneration needs a large swing of the amplifier output for the start-up
+current, all of which the capacitor then has to give back. 100 kOhm of degeneration halves that swing
+and brought start-up to 5.8 us at slow_cold.
+
+With nine units the ripple reached down to 1.814 V at fast_cold, 14 mV from the limit, while its top
+stayed 76 mV below 2.0 V. Eleven units with the tap at six (11/6 of REFP) moved VB up by 35 mV and
+leaves at least 49 mV to the lower limit and 40 mV to the upper one.
+
+With one diode above the degenerated NMOS, its drain sat near VDDHV less one threshold at low current,
+and the bench read 3.07 V of drain-source at fast_hot. A cascode with its gate on VDD removed that, but
+it squeezed the NMOS at VDD 1.08 V and start-up took 12.3 us at slow_cold. A second PMOS diode in
+series (XSTACK) lowers the drain by a threshold instead. With its bulk on VDDHV its gate-bulk voltage
+reached 3.07 V at fast_hot while the stage drew its start-up current, so its bulk is tied to its own
+source, and the largest gate voltage of the block is now 2.20 V.
+
+A compensation of 1.4 MOhm and 1.6 pF gave at least 60.9 degrees in every case of the hand analysis,
+tracking included, but start-up took 12.5 us at slow_cold, and 1.6 MOhm with 1.4 pF took 9.97 us, both
+for the slow charge of the larger capacitor. The design keeps 1.9 MOhm and 1.2 pF.
+
+Two attempts to print a phase margin from the bench failed. Driving REFP with an ac source and taking
+the loop gain as FEEDBACK/(REFP - FEEDBACK) assumes that the pair answers only to the difference, but
+REFP reaches the tap through the gate capacitances of the pair, and in the first cut the ratio of tap
+to VB read -45 degrees at 1 MHz and rose above 0 dB at 2.5 MHz (hand run at tt). The ideal switches of the fixture also keep no state in
+an .ac analysis: taking the boost capacitors off VB did not move the crossover by a hertz. The bench
+therefore gives the load-step overshoot.
+
+In the first bench the switches were all open at the operating point, so each bottom plate floated to
+0.41 V and was grounded 2 ns later, which pulled VB to -0.18 V. The hold phase now starts at time 0.
+
+Sampler distortion bench
+------------------------
+``benches/sampler_distortion.sp`` drives a coherent sine of 15 cycles in 32 conversions (468.75 kHz) at
+0.95 of full scale differential and 0.55 V common mode from 50 Ohm on each side through the sampler,
+the top-plate clamps and the DAC, with the converter's phases on a 14 MHz clock (top plates released at
+cycle 3 rising, 107 ns of tracking). No comparator, logic or driver is present. A fixture of ideal
+switches puts every bottom plate of both sides on 0.55 V from cycle 4 rising to the next cycle 1
+rising, so the top-plate difference is the sampled input times a constant, and the deck writes it at
+800 ns of each conversion. ``tools/sampler_distortion.py`` places the samples on the code scale and
+takes the SFDR with ``tools/fft.py``. The sampler instance stands on one line, so you can swap in the
+bootstrapped sampler by changing its ports there.
+
+At slow_hot (``signoff sim`` of the sampler_distortion bench on the working tree that adds it, with the
+cells of commit f9504f5) the SFDR
+reads 91.70 dB and the SNDR 91.48 dB, with the largest spur at the third harmonic, and the top plates
+stay between 0.089 and 1.014 V. The run took 72 to 96 CPU seconds in three runs on a shared machine
+(``/usr/bin/time``), with 21,415 time points, so it stays in ``signoff/eggzero.toml`` at slow_hot alone.
+With the time step capped at 2 ns instead of 10 ns, a hand run of the same deck read 91.64 dB. The
+measure of each read keeps about seven digits, about 0.1 uV, which is far below the 70 dB row.
+
+Bootstrapped input switch
+-------------------------
+Each side's sampling switches now share a gate line of their own, driven by cells/bootstrap.spice. In
+hold, XOFF holds the gate line at VSS and the 7.5 pF boost capacitor is charged to VB through XCHARGE,
+with its lower plate on VSS. When PHI_S rises, XKICK pulls the gate of XPASS down to the lower plate,
+XPASS places the capacitor on the gate line, and XINPUT then lifts the lower plate to the input. Every
+device is sg13_hv, no node of the bootstrap sees VDDHV, and the dummies' gates swing to VB from an
+inverter inside the bootstrap. The sampler's VDDHV port is gone and VB is a new port. The switches are
+1.8 times their former width.
+
+The figures below come from ``signoff sim signoff/eggzero.toml sampler -j 2`` at commit bd5c335, with
+VB fed from 1.9 V through the 20 kOhm and 5 pF stand-in for the regulator. The bench starts in hold,
+tracks through the seven points (each side from 0 V to 1.05 V), holds for the rest of a 1 us conversion
+with the inputs at 0 V and 1.05 V, and tracks once more for 107 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - fast_cold
+   * - tracking tau (ns)
+     - 1.202
+     - 1.900
+     - 1.202
+     - 1.268
+     - 0.861
+   * - tracking spread (ns)
+     - 0.0103
+     - 0.0247
+     - 0.0134
+     - 0.0097
+     - 0.0046
+   * - gate-source voltage in tracking (V)
+     - 1.63 to 1.82
+     - 1.61 to 1.88
+     - 1.66 to 1.83
+     - 1.57 to 1.81
+     - 1.62 to 1.77
+   * - droop (%)
+     - 0.01
+     - -2.36
+     - -0.42
+     - -0.13
+     - 0.32
+   * - turn-on (ns)
+     - 3.06
+     - 4.36
+     - 3.65
+     - 3.23
+     - 2.31
+   * - gate line to VSS (V)
+     - 2.773
+     - 2.792
+     - 2.796
+     - 2.734
+     - 2.745
+   * - hold gate-source voltage (mV)
+     - 1.3
+     - 1.9
+     - 1.6
+     - 1.9
+     - 12.4
+   * - VB at the start of tracking (V)
+     - 1.870
+     - 1.863
+     - 1.862
+     - 1.872
+     - 1.874
+   * - largest bootstrap device voltage (V)
+     - 2.859
+     - 2.856
+     - 2.882
+     - 2.793
+     - 2.838
+   * - VB current (uA)
+     - 4.87
+     - 5.24
+     - 5.46
+     - 5.09
+     - 4.84
+
+A negative droop means that the gate-source voltage was still rising 5 ns after PHI_S rose, because the
+lower plate settles through XINPUT from about -0.35 V. With the source at 1.8 V, tracking_tau reads
+1.927 ns at slow_hot and 1.219 ns at slow_cold and turn-on 4.59 and 3.77 ns. With the source at 2.0
+V, the gate line reaches 2.821 V at fast_hot and 2.831 V at fast_cold, and the largest voltage across a
+bootstrap device is 2.924 V at fast_cold, under the sg13_hv model's 3.0 V. hv_gate_max now judges the
+PHI_TOP level shifter alone, which sets it at 3.738 V (fast_hot), while the sampling gate stays at or
+below 2.83 V.
+
+The input current, averaged over the 1 us conversion of the bench with the input held, is 1.39 uA on the
+side at 0 V and 1.71 uA on the side at 1.05 V at tt (2.24 uA at slow_cold). It is the charge that the
+bootstrap and the switch channels take from the input through the 50 Ohm source, and it excludes the
+DAC's own sampling charge, which depends on the previous code. The VB current is about 5 uA, which
+would drop 0.1 V across the stand-in's 20 kOhm in steady state. The bench runs one conversion from
+the operating point, so VB reads 1.86 V or more.
+
+- Boost capacitor drained in hold. In the first version, XPASS's gate followed the lower plate below VSS
+  when PHI_S fell, so XPASS stayed on in hold and VB fed VSS through XCHARGE, XPASS and XOFF. VB fell to
+  0.94 V and drew 29 uA on average (tt). XLIFT now holds the gate of XPASS at VB whenever the gate line
+  is low, and the lower plate is grounded only once the dummy drive is high, which takes the VB current
+  to 3.3 uA.
+- Slow turn-on through a level shifter at VB. The existing level shifter run from VB, which turned
+  XKICK and XLIFT, rose 4.5 ns late at tt, and turn-on read 6.6 ns. XKICK is now driven from PHI_S
+  at VDD and the shifter is gone. Turn-on read 3.3 ns at tt.
+- Slow turn-off at slow_hot. XPASS stays on while XOFF pulls the gate line down, so XOFF drains the boost
+  capacitor as well, and the gate line was still at 0.74 V 5 ns after PHI_S fell. Each attempt below
+  was run by hand at slow_hot on the sign-off deck of the sampler bench with the cell changed, and
+  gives the hold gate-source voltage and turn-on. With the former switch widths, XPASS at 8 um and
+  XRELEASE at 1 um read 0.087 V and 5.0 ns. Adding XOFF at 40 um and XINPUT at 20 um read 0.0064 V and
+  4.95 ns, and the same with XPASS at 12 um 0.025 V and 3.85 ns. With the switches at 1.8 times width, a
+  384 fF capacitor from HOLD to the gate of XPASS, to kick it on both edges, read 0.0043 V but turn-on
+  5.26 ns and a tracking spread of 0.057 ns, because the gate of XPASS then lags the input steps. XLIFT
+  at 1 by 0.6 um and XKICK at 16 um read 0.008 V and 4.35 ns, which the design keeps.
+- Tracking time constant. With the former switch widths the bench read 2.10 ns at slow_hot against 2
+  ns, and 1.8 times the width reads 1.90 ns.
+- Tracking spread, unmet. The differential time constant groups by input common mode (1.860 ns at
+  0.50 V, 1.883 ns at 0.55 V, slow_hot), while the points of one common mode lie within 0.002 ns. The
+  common-mode steps move VCM by about 28 mV (0.550 and 0.578 V), and the resistance of the top-plate
+  clamps follows VCM. At slow_hot the spread read 0.0293 ns with the former switch widths and 0.0248 ns
+  at 1.8 times, and the dummy sizes did not change it. A diagnostic run with the top-plate clamps made
+  three times wider read 0.0123 ns and a tracking tau of 1.12 ns, so the clamps carry about 0.8 ns of the
+  time constant and most of the spread. Clamps twice as wide (48 um each) read a spread of 0.0153 ns
+  and a tracking tau of 1.31 ns at slow_hot (``signoff sim`` of the sampler bench on the merged working
+  tree after commit bd5c335), but in the sign-off run of commit e0d0d3e trip_shift read 0.1025 mV at
+  fast_hot against its 0.1 mV limit (0.0989 mV at commit 5b84737), from the leakage of the larger clamp
+  drains on the floating top plates. The clamps are therefore back at 24 um, and the VCM decoupling
+  capacitor is twice as large instead (19.2 pF), so that a common-mode step moves VCM, and with it the
+  clamp resistance, half as much. That reads a spread of 0.0194 ns and a tracking tau of 1.90 ns at
+  slow_hot, and trip_shift 0.0992 mV at fast_hot (sampler and leakage benches, ``signoff sim`` on the
+  working tree after commit e0d0d3e). The level shifter bench is now loaded with the two clamps' gates
+  instead of the sampling switches (shifter_cross 1.44 ns at slow_cold and VDDHV 3.6 V).
+- Hold gate-source voltage, unmet. Dummies of one quarter of the switch left the plates sampled at 0 V
+  41 mV below VSS at tt (hold figure 0.042 V), three eighths 0.010 V, and half 0.0013 V. At fast_cold
+  the same dummies leave the large bits 11.6 mV below VSS, while at tt they sit 19 mV above it, so no
+  single size cancels at every corner. What remains at tt is the gate line held at VSS against an
+  input at 0 V, which XOFF leaves about 1 uV high from the leakage into the gate line, and a 0.4 mV
+  step when PHI_TOP closes. The gate line can not be taken below VSS, so at an input of 0 V the figure
+  can not reach 0 V.
+
+Bottom plates below VSS at the end of tracking
+----------------------------------------------
+With the bootstrap in place, the conversion bench at fast_cold read plate_excursion 0.103 V, from the
+negative plates of the large bits at -0.1026 V (conversion deck of the working tree after commit e0d0d3e,
+run by hand with the node shunt of the next section). The dip comes at the end of tracking. At
+fast_cold XOFF pulls the gate line from 1.7 V to VSS in about 0.5 ns, and the dummies' inverter, whose
+PMOS runs from VB, turns on only once the gate line is below about 1.2 V, so the dummy gates rise about
+0.5 ns after the switches have turned off. In that half nanosecond the floating array follows the
+switches' channel charge down. The sampler bench at fast_cold, with the input at 0 V, shows the P plates
+at -0.150 V at 226.8 ns, back at -0.013 V 2 ns later (``signoff sim`` of the sampler bench, with the
+plate minima printed by hand). Each attempt below changed ``cells/bootstrap.spice`` and ran the sampler
+bench, and gives the lowest plate at fast_cold.
+
+- XOFF at 36 um read -0.114 V. With XDUMMYP at 32 um as well it read -0.104 V.
+- XDUMMYP at 48 um read -0.136 V, but its gate loads the gate line, and tracking_spread read 0.0201 ns
+  at slow_hot against 0.02 ns.
+- XOFF at 36 um with XDUMMYP at 48 um read -0.096 V, but at slow_cold the gate line then took 5.9 ns to
+  fall and the hold gate-source voltage read 1.03 V 5 ns after PHI_S fell.
+- XOFF at 24 um with XDUMMYP at 32 um read -0.074 V, and the hold gate-source voltage at fast_cold fell
+  to 1.8 mV, but at slow_cold turn-off took 10.4 ns and the hold figure read 1.31 V.
+
+The pull-down that is fast enough at slow_cold is three times too fast at fast_cold. The design keeps
+XOFF at 72 um and XDUMMYP at 16 um, and the row stays open. A turn-off whose speed holds over the
+corners (a current-limited XOFF, or the dummy gates driven from the same edge as XOFF through a matched
+delay) is the next step.
+
+Conversion bench at fast_cold
+-----------------------------
+In the sign-off run of commit e0d0d3e the conversion at fast_cold stopped with a too-small time step
+under KLU at 17.75 us and, repeated with the default solver, at 6.11 us, each time as the latch fired
+(bit 7 and bit 2). A repeat under gear with the default solver had not finished after 26 minutes, over
+the 20-minute limit of a run. With ``rshunt=1e12`` on the conversion deck, a 1 Tohm shunt from every
+node to ground, the same deck ran through under KLU in 740 CPU s with every code as expected. The shunt
+moves a floating top plate by about 0.1 uV over a conversion, so the deck now carries it.

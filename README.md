@@ -9,22 +9,24 @@ the input divided by the preamplifier gain and no trim is needed. A synchronous 
 SystemVerilog runs the converter from a 14 MHz clock, 14 cycles per conversion.
 
 ```
-            VDDHV                 REFP  REFN                    VDD
-              |                     |    |                       |
- VINP ---[sampler: hv bottom-plate ]--[cdac p: 512..1,1 Cu]--top_p--+
- VINN ---[switches + level shifters]--[cdac n: 512..1,1 Cu]--top_n--+--[preamp + OOS]--[StrongARM + SR]--> dec
-              |                         (drawn, extracted)        |     (comparator core: drawn, extracted)
-              |      phi_s, phi_top       ^  bottom plates        |        phi_az            ^ en   |
-              |                           |                       VCM                        |      |
-              +------------[dac_driver: inverters REFP/REFN]<--up, dn, drv----[sar_control]<-+
+         VDDHV -> [vb_regulator: VB = 11/6 REFP]   REFP  REFN                    VDD
+                          | VB                       |    |                       |
+ VINP ---[sampler: hv bottom-plate switches]--[cdac p: 512..1,1 Cu]--top_p--+
+ VINN ---[ + a bootstrap a side            ]--[cdac n: 512..1,1 Cu]--top_n--+--[preamp + OOS]--[StrongARM + SR]--> dec
+                          |                     (drawn, extracted)       |     (comparator core: drawn, extracted)
+                          |   phi_s               ^  bottom plates       |        phi_az            ^ en   |
+                          |                       |                     VCM, phi_top                |      |
+                          +----------[dac_driver: REFP/REFN, plate sharing]<--up, dn, drv--[sar_control]<-+
                                                                         CLK, RST_N --> DATA[9:0], DONE
 ```
 
 Two blocks are drawn and signed off extracted: the comparator core (`layout/comparator.py`) and the
 DAC (`layout/cdac.py`), each in a configuration of its own (`signoff/comparator.toml`,
 `signoff/cdac.toml`). Every bench that holds either block simulates its extracted netlist. The sampler,
-the top-plate clamps and the DAC drivers are schematics, and the routes between blocks carry estimated
-wire loads.
+the bootstraps, the VB regulator, the top-plate clamps and the DAC drivers are schematics, and the
+routes between blocks carry estimated wire loads. Each bootstrap holds its side's sampling gates at VSS
+in hold and at the input plus VB while PHI_S is high, so the switches see the same gate-source voltage
+over the input range and never VDDHV.
 
 ## Results
 
@@ -108,7 +110,7 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages
 | `model/` | the real-number model and its bench (`doc/model.rst`) |
 | `layout/` | the comparator core's and the DAC's layout scripts, and the script that draws their pictures |
 | `benches/` | ngspice decks and the conversion command bench, the co-simulation wrapper and the offset search |
-| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, gate-level netlist writer |
+| `tools/` | product measurements: code error, average power, decision time, DAC weights, net capacitance, sampler SFDR, gate-level netlist writer |
 | `tests/` | unit tests of the measurements, the logic testbenches, planted faults |
 | `flow/` | synthesis script and the stock OpenROAD flow set-up |
 | `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
