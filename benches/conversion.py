@@ -85,9 +85,10 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns, klu=True):
 * Take reltol 1e-3: the inputs sit at code centres, half an LSB from any decision, and
 * 1e-4 costs 2.5 times the run time. Trapezoidal integration takes a fifth less time than gear
 * here with the same codes and common modes at all five corners; a looser chgtol stopped
-* runs with a too-small time step. A 1 Tohm shunt on every node, which moves a floating top
-* plate by well under a microvolt in a conversion, took fast_cold through a latch decision where
-* both solvers had stopped with a too-small time step.
+* runs with a too-small time step. A 1 Tohm shunt on every node took fast_cold through a latch
+* decision where both solvers had stopped with a too-small time step. Keep it at 1 Tohm: it also
+* sits on the inner node of every MIM unit, so the top plates leak through about a thousand of
+* them, and 100 Gohm lowered the common mode at the latch firings by up to 1.4 mV.
 .option method=trap reltol=1e-3 rshunt=1e12{' klu' if klu else ''}
 
 * supplies through 1 ohm

@@ -251,10 +251,14 @@ def comparator_offset(folder):
 
 
 def sampler_deck():
-    """benches/sampler.sp on the run's header and netlist."""
+    """benches/sampler.sp on the run's header and netlist, stopped after its seven tracking points."""
     text = (ROOT / "benches" / "sampler.sp").read_text()
     lines = [line for line in text.splitlines() if not re.match(r"(?i)^\.include\s+\.\./cells/", line)]
     lines.insert(1, includes())
+
+    # Skip the deck's conversion, which only the sampler bench's own figures need
+    start = lines.index(".control")
+    lines.insert(start + 1, "set tracking_only")
     return "\n".join(lines) + "\n"
 
 

@@ -99,6 +99,15 @@ def test_tracking_fails_on_a_missing_point_or_a_failed_measure():
         model_params.read_tracking((CASES / "sampler_failed.log").read_text())
 
 
+def test_sampler_deck_stops_after_the_tracking_points(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = model_params.sampler_deck().splitlines()
+    assert lines[1] == ".include header.spice"
+    assert lines[lines.index(".control") + 1] == "set tracking_only"
+    assert not any(line.startswith(".include ../cells/") for line in lines)
+
+
 def test_parameter_file(tmp_path):
     parameters = {"corner": "slow_hot", "temperature_c": 125.0, "refp_v": 1.05, "refn_v": 0.05, "vcm_v": 0.55,
                   "top_p_ff": 300.0, "top_n_ff": 310.0, "offset_mv": -0.05, "noise_mv": 0.12,
