@@ -1236,5 +1236,259 @@ In the sign-off run of commit e0d0d3e the conversion at fast_cold stopped with a
 under KLU at 17.75 us and, repeated with the default solver, at 6.11 us, each time as the latch fired
 (bit 7 and bit 2). A repeat under gear with the default solver had not finished after 26 minutes, over
 the 20-minute limit of a run. With ``rshunt=1e12`` on the conversion deck, a 1 Tohm shunt from every
-node to ground, the same deck ran through under KLU in 740 CPU s with every code as expected. The shunt
-moves a floating top plate by about 0.1 uV over a conversion, so the deck now carries it.
+node to ground, the same deck ran through under KLU in 740 CPU s with every code as expected, so the
+deck now carries it. The shunt drains more than its 1 Tohm suggests (next section but one).
+
+Sampler bench run time
+----------------------
+The sampler bench ran 1.24 us at a step capped at 50 ps, at least 24,800 time points, and most of them
+fell in the 0.8 us of hold between the two tracking periods, where nothing moves but VB. It took 41 to
+48 s a run, 403 s over the nine runs of CI, and the conversion and dynamic benches ran the same deck once
+a corner for their model parameters, 44 to 48 s each. The hold can not simply be cut short, because VB
+recovers from the boost capacitors' recharge through the stand-in's 20 kOhm with its 5 pF and both 7.5 pF
+boost capacitors on it, a time constant of about 400 ns, so vb_v depends on the whole hold.
+
+The deck now runs two transients. The first runs the seven points and the first opening of PHI_S to
+240 ns at the 50 ps step, as before, and gives every figure of that stretch. The second runs the whole
+1.24 us with the step capped at 5 ns and gives the figures after 240 ns. Four sines on capacitors of
+their own, outside the circuit, hold its step at 32 to 50 ps around the later phase edges (PHI_TOP
+closing at 1011 ns, the second turn-on at 1118 ns, and PHI_TOP and PHI_S opening at 1215 and 1226 ns),
+because their truncation error sets the step while a window source is high. Each largest or lowest
+voltage is taken over both transients. When ``benches/model_params.py`` runs the deck it sets
+``tracking_only``, and the deck quits after the seven points, which is all the model needs: the model
+parameters' sampler run took 11 s at slow_hot against 44 to 48 s at the other corners before.
+
+The table gives the seconds of each run of the sampler bench, from ``signoff sim signoff/eggzero.toml
+sampler --samples 0 -j 1`` with ``--at vb=...`` on the tree of commit 72bdfdd (before) and of commit
+b67edc7 (after), taken from the run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (s)
+     - After (s)
+   * - tt
+     - 46
+     - 23
+   * - slow_hot
+     - 41
+     - 18
+   * - slow_cold
+     - 47
+     - 25
+   * - fast_hot
+     - 41
+     - 16
+   * - fast_cold
+     - 46
+     - 22
+   * - slow_hot, VB 1.8 V
+     - 48
+     - 19
+   * - slow_cold, VB 1.8 V
+     - 44
+     - 26
+   * - fast_hot, VB 2.0 V
+     - 45
+     - 23
+   * - fast_cold, VB 2.0 V
+     - 45
+     - 24
+   * - All nine
+     - 403
+     - 196
+
+In every one of the nine runs, tau_ns, tau_spread_ns, bootstrap_vgs_max_v, gate_line_max_v and
+hv_gate_sampling_v read as before to the last printed digit, and so did bootstrap_vgs_min_v and top_min_v
+in eight of them. The figures below moved. Every row has the same verdict as before at every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - vb_v (V)
+     - droop_pct
+     - turn_on_ns
+     - hold_vgs_max_v (mV)
+     - hv_gate_max_v (V)
+   * - tt
+     - 1.86979, 1.86978
+     - 0.0139, 0.0108
+     - 3.058, 3.058
+     - 1.334, 1.753
+     - 3.39791, 3.3986
+   * - slow_hot
+     - 1.86265, 1.86267
+     - -2.362, -2.374
+     - 4.359, 4.361
+     - 1.859, 1.859
+     - 3.07924, 3.07888
+   * - slow_cold
+     - 1.86171, 1.86177
+     - -0.418, -0.415
+     - 3.645, 3.649
+     - 1.559, 1.482
+     - 3.07089, 3.07089
+   * - fast_hot
+     - 1.8723, 1.87228
+     - -0.127, -0.130
+     - 3.226, 3.226
+     - 1.851, 2.115
+     - 3.73827, 3.73826
+   * - fast_cold
+     - 1.87427, 1.87434
+     - 0.323, 0.322
+     - 2.305, 2.305
+     - 12.385, 12.362
+     - 3.72122, 3.72308
+   * - slow_hot, VB 1.8 V
+     - 1.76643, 1.76643
+     - -3.115, -3.127
+     - 4.592, 4.593
+     - 1.780, 1.738
+     - 3.07924, 3.08061
+   * - slow_cold, VB 1.8 V
+     - 1.76646, 1.7665
+     - -0.567, -0.562
+     - 3.765, 3.769
+     - 1.567, 1.539
+     - 3.07089, 3.07089
+   * - fast_hot, VB 2.0 V
+     - 1.9701, 1.97008
+     - -0.054, -0.056
+     - 3.046, 3.046
+     - 1.843, 1.863
+     - 3.73827, 3.73827
+   * - fast_cold, VB 2.0 V
+     - 1.97207, 1.97215
+     - 0.311, 0.310
+     - 2.158, 2.158
+     - 10.323, 10.311
+     - 3.72122, 3.72418
+
+Each cell gives the figure before and after. The input and VB currents moved by 0.11 % or less, and
+bootstrap_vgs_min_v at slow_hot with VB at 1.8 V read 1.50094 V against 1.50421 V. What moved is read
+where the waveform is steep at the edge of a window, or is a peak that the finer step resolves better.
+The droop starts from the gate-source voltage 5 ns after the second turn-on, which is still rising, and
+bootstrap_vgs_min_v at slow_hot with VB at 1.8 V is the first time point of the same window. The hv peaks
+rose by up to 3 mV at fast_cold, where the shifter's 50 ps overshoot now sees steps of 32 to 50 ps
+against 50 ps.
+
+Note that hold_vgs_max_v is set, at every run but the two at fast_cold, by the last time point before
+``release``, where XKICK has already started the turn-on and the gate line rises about 15 mV/ns at tt.
+Its value therefore depends on how close that time point falls to ``release``: 33 ps before it at tt read
+1.334 mV, and 7 ps before it read 1.753 mV. The row stays missed either way, and what it reads there is
+the start of the turn-on rather than the hold.
+
+Shunt on the conversion deck
+----------------------------
+``rshunt`` places its resistor on every node, and that includes the inner node of each MIM unit between
+its 55 mOhm series resistor and its capacitor. About 1,024 of those nodes sit at the potential of each
+top plate, so a 100 Gohm shunt drains a top plate through about 100 MOhm, some 5 nA. With ``rshunt=1e11``
+the conversion bench at slow_hot (working tree of commit 72bdfdd, KLU) gave every code as before and the
+same plate_excursion, 0.052 V, but the common mode at each latch firing was 0.19 to 1.37 mV lower than
+with ``rshunt=1e12``. The difference grew by 0.05 mV from each trial to the next, 0.7 mV/us, which
+matches 5 nA on the 8 pF of a top plate, and cm_low read 0.5004 V against 0.5013 V and cm_high 0.5897 V
+against 0.5908 V. The 1 Tohm shunt of the deck therefore lowers the common mode by about a tenth of that,
+up to about 0.1 mV by the last trial of a conversion, where an earlier version of these notes gave
+0.1 uV. The deck keeps 1 Tohm.
+
+Conversion bench at slow_hot
+----------------------------
+On the tree of commit 72bdfdd the conversion bench at slow_hot stops under KLU with a too-small time step
+at 8.60765 us, the falling clock edge of the bit 9 trial of the ninth conversion, in the sign-off run of
+commit c5d8e69 and in ``signoff sim`` here alike. The repeat under the default solver runs through, and
+the corner took 1,035 CPU s, of which 250 s went into the stopped run. The other four corners ran through
+under KLU (table below). Two attempts kept KLU and were run at slow_hot:
+
+- ``rshunt=1e11`` ran through under KLU in 610 CPU s with every code and plate_excursion as before, but
+  moved cm_low and cm_high by about 1 mV (previous section), so it was not taken.
+- The SAR control's clock and reset bridges read ``clk_source`` and ``rst_source``, the ideal sources
+  ahead of the 50 Ohm resistors, so that the bridge input no longer moves with the comparator's load
+  during the Newton iterations. The run stopped at 8.60765 us again, so the instant does not depend on
+  the bridge.
+
+The stop does not move when the bridges change, and the same trajectory passes under the default solver,
+so it lies with KLU's solution at that one latch firing rather than with the circuit or the
+co-simulation. The bench keeps KLU with the repeat under the default solver. Running every corner under
+the default solver would avoid the repeat, but the default solver took 739 s at slow_hot where KLU took
+584 s, and 27 % more at the four corners that run through is more than the 250 s that the stopped run
+loses.
+
+Decision bench with the VB stand-in
+-----------------------------------
+With the stand-in source on VB the decision deck's operating point converges by dynamic gmin stepping in
+about 3 s. The deck took 157 CPU s at slow_hot and 269 s at slow_cold (``signoff sim signoff/eggzero.toml
+decision`` on the tree of commit 72bdfdd), 426 s for the configuration against 347 s at commit 5b84737.
+The trip points read -0.074 and -0.027 mV and the delays 7.072 and 5.773 ns. The comparator configuration
+runs the same deck and was not run here. A hand run of the slow_cold deck with ``rusage all`` took 275 s,
+of which 128 s went into factoring the matrix of 4,716 equations with the default solver and 125 s into
+loading it, over 12,964 time points with 3,061 rejected. The extracted DAC brings half of those
+equations, the inner nodes of its 2,312 MIM units. KLU would take most of the factoring time, but it has
+not been run on this deck since the trapezoidal rule replaced gear.
+
+CI budget with the bootstrap
+----------------------------
+The table gives the CPU s of each bench at each corner on the tree of commit 72bdfdd (before) and with
+the sampler deck and model parameters of commit b67edc7 (after), each run by ``signoff sim`` under
+``/usr/bin/time`` or read from its run folder on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Before (s)
+     - After (s)
+   * - conversion
+     - tt
+     - 761
+     - 724
+   * - conversion
+     - slow_hot
+     - 1,035
+     - 1,021
+   * - conversion
+     - slow_cold
+     - 753
+     - 719
+   * - conversion
+     - fast_hot
+     - 785
+     - 752
+   * - conversion
+     - fast_cold
+     - 781
+     - 763
+   * - sampler
+     - nine runs
+     - 403
+     - 196
+   * - decision
+     - slow_hot, slow_cold
+     - 157, 269
+     - 157, 269
+   * - vb_regulator
+     - five corners
+     - 15
+     - 15
+   * - sampler_distortion
+     - slow_hot
+     - 88
+     - 88
+
+The conversion bench was not run again with commit b67edc7. Its after figures are the before figures with
+the model parameters' sampler run, 44 to 48 s with the old deck at tt, slow_cold and fast_hot, replaced
+by the 11 s that the seven points alone took at slow_hot in the ``rshunt=1e11`` run above. The before
+runs at slow_hot and fast_cold ran their model step on intermediate versions of the new deck, 25 s and
+29 s, and the fast_cold one failed there, after a transistor run of 733 s that gave every code exact. The
+five corners add up to 4,115 s before and about 3,980 s after. The vb_regulator bench's five runs took
+2.7 to 3.5 CPU s each, signoff's own work included. The dynamic bench runs the model parameters once at
+slow_hot, so it saves about 35 s as well.
+
+Against the 10,363 s of the sign-off run of commit c5d8e69 these changes take off about 420 s: 207 s in
+the sampler bench, about 175 s in the model steps of the conversion bench and about 35 s in the dynamic
+bench, which leaves about 9,950 s. What stands between that and 9,000 s is the conversion run at slow_hot
+that stops under KLU (250 s lost, and about 150 s more for the default solver in the repeat) and the
+decision deck's factoring time.
