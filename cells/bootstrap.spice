@@ -14,8 +14,8 @@ XCUTHOLD CUT HOLD VSS VSS sg13_hv_nmos w=16u l=0.6u ng=2 $ overpowers XKEEP at 1
 XSENSE TOP RELEASE VSS rppd w=0.5u l=192u $ 100 kohm, under 30 uA while RELEASE is low
 XKEEP RELEASE PASSGATE TOP TOP sg13_hv_pmos w=1u l=0.6u $ ties RELEASE to the upper plate in tracking, so XRELEASE stays off on input steps
 
-* Set the fall of the gate line with XSLOPE rather than with XOFF's drive, which changes
-* threefold over the corners. Once the dummy gates are up, XSINK bypasses XSLOPE, so the
+* Set the fall of the gate line with XSLOPE rather than with XOFF's drive at VDD, which varies
+* several times over the corners. Once the dummy gates are up, XSINK bypasses XSLOPE, so the
 * switches turn off as the dummies turn on and the line reaches VSS well within 5 ns.
 XOFF SLOPE HOLD VSS VSS sg13_hv_nmos w=72u l=0.6u ng=12 $ small beside XSLOPE except at slow_cold
 XSLOPE GATE SLOPE VSS rppd w=2u l=7.2u $ 1 kohm, about 1 ns with the gate line

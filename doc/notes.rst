@@ -1067,9 +1067,9 @@ Each side's sampling switches now share a gate line of their own, driven by cell
 hold, XOFF holds the gate line at VSS and the 7.5 pF boost capacitor is charged to VB through XCHARGE,
 with its lower plate on VSS. When PHI_S rises, XKICK pulls the gate of XPASS down to the lower plate,
 XPASS places the capacitor on the gate line, and XINPUT then lifts the lower plate to the input. Every
-device is sg13_hv, no node of the bootstrap sees VDDHV, and the dummies' gates swing to VB from an
-inverter inside the bootstrap. The sampler's VDDHV port is gone and VB is a new port. The switches are
-1.8 times their former width.
+device but the HOLD inverter, which sees VDD alone, is sg13_hv, no node of the bootstrap sees VDDHV,
+and the dummies' gates swing to VB from an inverter inside the bootstrap. The sampler's VDDHV port is
+gone and VB is a new port. The switches are 1.8 times their former width.
 
 The figures below come from ``signoff sim signoff/eggzero.toml sampler -j 2`` at commit bd5c335, with
 VB fed from 1.9 V through the 20 kOhm and 5 pF stand-in for the regulator. The bench starts in hold,
@@ -1225,10 +1225,127 @@ bench, and gives the lowest plate at fast_cold.
 - XOFF at 24 um with XDUMMYP at 32 um read -0.074 V, and the hold gate-source voltage at fast_cold fell
   to 1.8 mV, but at slow_cold turn-off took 10.4 ns and the hold figure read 1.31 V.
 
-The pull-down that is fast enough at slow_cold is three times too fast at fast_cold. The design keeps
-XOFF at 72 um and XDUMMYP at 16 um, and the row stays open. A turn-off whose speed holds over the
-corners (a current-limited XOFF, or the dummy gates driven from the same edge as XOFF through a matched
-delay) is the next step.
+The pull-down that is fast enough at slow_cold is three times too fast at fast_cold, because XOFF's
+drive at VDD sets the fall, and XOFF also has to drain the boost capacitor through XPASS, which stays on
+until the gate line is below about 1.2 V. Commit eda01d3 rebuilds the turn-off so that its timing
+against the dummies no longer rests on XOFF:
+
+- XPASS is turned off at the PHI_S edge. While HOLD is high and the gate line is still up, XCUTHOLD
+  and XCUT pull RELEASE, the gate of XRELEASE, to VSS, and XRELEASE lifts the gate of XPASS to the
+  upper plate. XOFF then discharges the gate line alone, about 1 pF instead of 8.5 pF. In tracking
+  XKEEP ties RELEASE to the upper plate, and in hold XSENSE (100 kOhm) returns it there, so XRELEASE
+  is off whenever PHI_S rises.
+- XOFF pulls the gate line down through XSLOPE, a 1 kOhm rppd, so the fall rate is set by a resistor
+  and the gate line's capacitance. Once the dummy gates are up, XSINK bypasses XSLOPE, and since the
+  dummy line drives the last part of the fall, the switches turn off as the dummies turn on. XSINK
+  returns through XOFF, so it lets go as soon as PHI_S rises.
+- The HOLD inverter is made of lv devices (4 and 10 um, 0.13 um long). It switches between VSS and
+  VDD only, and the hv inverter raised HOLD about 1 ns after PHI_S at the slow corners.
+- XDUMMYP is 24 um wide instead of 16 um, so the dummies come up with the switches' turn-off.
+
+The sampler figures below come from the sampler deck as ``signoff sim`` writes it, with the bootstrap of
+commit eda01d3, VB at 1.9 V and two measurements added: the lowest and the highest bottom plate from the
+opening of PHI_S to the next tracking phase. The deck was run by hand, and the slow_hot figures agree
+with ``signoff sim signoff/eggzero.toml sampler --corner slow_hot`` at eda01d3 to the last digit. The
+gate-line fall is the P side's, with the input at 0 V, from PHI_S at VDD/2 to half its tracking level.
+The deck was not run at fast_hot with this cell. With XCUTHOLD above XCUT and XSLOPE at 1.2 kOhm (the
+last attempt below) it read a lowest plate of -0.055 V there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - lowest plate after PHI_S falls (V)
+     - -0.061
+     - -0.052
+     - -0.061
+     - -0.069
+   * - highest plate after PHI_S falls (V)
+     - 1.052
+     - 1.051
+     - 1.052
+     - 1.052
+   * - gate-line fall (ns)
+     - 1.12
+     - 1.62
+     - 1.47
+     - 0.86
+   * - hold gate-source voltage (mV)
+     - 0.80
+     - 0.66
+     - 0.74
+     - 0.90
+   * - turn-on (ns)
+     - 3.13
+     - 4.36
+     - 3.50
+     - 2.36
+   * - tracking tau (ns)
+     - 1.206
+     - 1.904
+     - 1.206
+     - 0.865
+   * - tracking spread (ns)
+     - 0.0086
+     - 0.0199
+     - 0.0109
+     - 0.0040
+   * - VB current (uA)
+     - 4.31
+     - 4.20
+     - 4.07
+     - 4.46
+
+Before the change the same deck read a lowest plate of -0.151 V and a hold figure of 12.4 mV at
+fast_cold, and a gate-line fall of 0.79 ns at fast_cold against 3.01 ns at slow_cold. With VB at 1.8 V,
+slow_hot reads a tracking tau of 1.932 ns and a turn-on of 4.66 ns, and with VB at 2.0 V the gate line
+reaches 2.868 V (``signoff sim`` at eda01d3). At fast_cold with VB at 2.0 V the gate line reaches
+2.817 V, the lowest plate -0.072 V, and the largest voltage across a device added here 2.989 V, under
+the sg13_hv model's 3.0 V.
+
+The conversion bench (``signoff sim`` at eda01d3) reads plate_excursion 0.0277 V at fast_cold and
+0.0398 V at fast_hot, both from BN1 below VSS, and 0.0417 V at slow_cold and 0.052 V at slow_hot, both
+from BP1 above VDD as before the bootstrap. Every code is exact at those four corners. cm_low reads
+0.5013 V at slow_hot and 0.5022 V at fast_hot against 0.503 V. The sign-off run of commit c5d8e69, with
+the bootstrap before this change, read the same 0.5013 V at slow_hot, so the new turn-off does not move
+it there.
+
+Each attempt below was a hand run of the same deck at the corner named, and the list gives what each
+changed against the one before.
+
+- XOFF at 36 um above a 1 kOhm XSLOPE, XSINK from the gate line straight to VSS, and XRELEASE
+  (1.5 um) driven from RELEASE, which a 20 kOhm rppd tied to the gate line and a 2 um HOLD-driven NMOS
+  pulled down: the bootstrap never turned on (gate line at most 0.84 V at fast_cold), because the
+  dummy line is high in hold and XSINK held the gate line down against XPASS. XSINK now returns
+  through XOFF.
+- With XSINK through XOFF, the lowest plate read -0.063 V at fast_cold and -0.040 V at slow_cold, but
+  at slow_cold the gate line took 4.56 ns to fall to half and the hold figure read 0.700 V. XRELEASE
+  was too weak to turn XPASS off, so XOFF drained the boost capacitor as before.
+- XOFF at 72 um, XSINK at 8 um, XRELEASE at 4 um and the pull-down at 4 um read -0.066 V at fast_cold,
+  but at slow_cold the bootstrap never turned on. RELEASE follows the gate line to VSS, so XRELEASE is
+  fully on in hold, and it held the gate of XPASS up against XKICK. RELEASE is now tied to the upper
+  plate, and XCUT ends its pull-down once the gate line is down.
+- With RELEASE tied to the upper plate through 20 kOhm, the pull-down could not bring RELEASE low
+  enough at slow_cold, XPASS still stayed on, and the hold figure read 0.598 V. At 100 kOhm with
+  XCUTHOLD at 8 um it read 11.0 mV at slow_cold (lowest plate -0.060 V) and 1.0 mV at fast_cold
+  (-0.065 V).
+- XCUT at 8 um, XCUTHOLD at 16 um, an hv HOLD inverter with a 54 um PMOS and XSINK at 12 um read
+  3.4 mV at slow_cold, XRELEASE at 8 um then 2.9 mV, and XDUMMYP at 24 um with XSINK at 16 um 1.0 mV
+  (lowest plates -0.058 V at slow_cold and -0.066 V at fast_cold).
+- With XCUT back at 4 um, slow_hot read a turn-on of 4.79 ns against 4.36 ns before the change, a
+  hold figure of 3.9 mV and a tracking spread of 0.019965 ns. HOLD fell slowly at turn-on, and RELEASE
+  followed the upper plate through 100 kOhm about 3 ns late, so XRELEASE conducted on every input
+  step and on the rise. XKEEP was added to tie RELEASE to the upper plate in tracking, with XRELEASE
+  at 12 um and an hv inverter of 42 and 16 um: turn-on 4.63 ns, but the hold figure 7.5 mV. The lv
+  inverter took them to 4.36 ns and 0.66 mV.
+- XCUTHOLD above XCUT, with XSLOPE at 1.2 kOhm, read -0.061 V at fast_cold and -0.055 V at fast_hot.
+  HOLD's edge then kicks RELEASE above the upper plate through XCUTHOLD, and the largest voltage
+  across the added devices rose from 2.904 to 2.927 V at fast_cold with VB at 1.9 V. The earlier order
+  and XSLOPE at 1 kOhm were kept, which is the cell run at the corners above.
 
 Conversion bench at fast_cold
 -----------------------------
