@@ -10,8 +10,9 @@ Comparator decision time after a full-scale residue
 .include ../cells/dac_driver.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * Trapezoidal integration takes a fifth off the run time against gear, with the same trip points,
-* and reads the delay 1 to 1.5 % longer at slow_hot and slow_cold.
-.option method=trap reltol=1e-4
+* and reads the delay 1 to 1.5 % longer at slow_hot and slow_cold. KLU stops at 10 ps unless every
+* node has a 1 Tohm shunt, which gives the DAC's floating inner nodes a path to ground.
+.option method=trap reltol=1e-4 klu rshunt=1e12
 
 .param vddhv=3.3
 .param tclk=71.4n

@@ -384,6 +384,12 @@ foreach run tran1 tran2
   let lower_n = v(xdut.xbootn.lower)
   let passgate_p = v(xdut.xbootp.passgate)
   let passgate_n = v(xdut.xbootn.passgate)
+  let release_p = v(xdut.xbootp.release)
+  let release_n = v(xdut.xbootn.release)
+  let cut_p = v(xdut.xbootp.cut)
+  let cut_n = v(xdut.xbootn.cut)
+  let slope_p = v(xdut.xbootp.slope)
+  let slope_n = v(xdut.xbootn.slope)
   let bootstrap_max = 0
   let sampling_max = 0
   let phi = v(phi_s)
@@ -397,6 +403,9 @@ foreach run tran1 tran2
     let bottom = bottom_$side
     let lower = lower_$side
     let passgate = passgate_$side
+    let release = release_$side
+    let cut = cut_$side
+    let slope = slope_$side
     let terms = abs(phi)
     let terms = max(terms, abs(phi - hold))
     let terms = max(terms, abs(phi - core))
@@ -419,6 +428,14 @@ foreach run tran1 tran2
     let terms = max(terms, abs(passgate - supply))
     let terms = max(terms, abs(dummy))
     let terms = max(terms, abs(dummy - supply))
+    let terms = max(terms, abs(gate - release))
+    let terms = max(terms, abs(gate - cut))
+    let terms = max(terms, abs(hold - cut))
+    let terms = max(terms, abs(hold - slope))
+    let terms = max(terms, abs(release - passgate))
+    let terms = max(terms, abs(release - top))
+    let terms = max(terms, abs(passgate - release))
+    let terms = max(terms, abs(dummy - slope))
     let bootstrap_max = max(bootstrap_max, vecmax(terms))
   end
 
