@@ -8,12 +8,12 @@ XSHIFTTOP PHI_TOP GATETOP GATETOPB VDD VDDHV VSS level_shifter
 XTOPP TOPP GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ about 1 ns of tracking tau at slow_hot
 XTOPN TOPN GATETOP vcm VSS sg13_hv_nmos w=24u l=0.6u ng=4 $ same as XTOPP
 
-* Split the divider into equal halves, so vcm stays at the midpoint of REFP and
-* REFN at every resistor corner.
-XDIVIDERP REFP vcm VSS rppd w=0.5u l=240u $ 125 kohm, 4 uA from the reference
-XDIVIDERN vcm REFN VSS rppd w=0.5u l=240u $ same as XDIVIDERP
+* Set vcm 4 mV above the midpoint of REFP and REFN with halves of one resistor type,
+* so the offset holds at every resistor corner. It centres the comparator common mode,
+* which the clamps' turn-off charge leaves about 10 mV below vcm.
+XDIVIDERP REFP vcm VSS rppd w=0.5u l=476u $ 248 kohm, 2 uA from the reference, slow enough to keep a common-mode step's kick through the conversions that follow
+XDIVIDERN vcm REFN VSS rppd w=0.5u l=484u $ 252 kohm, vcm 0.5542 V
 
 * vcm decoupling
-XDECOUPLE vcm VSS cap_cmim w=113u l=113u $ 19.2 pF, so a common-mode step moves VCM and the clamp resistance half as much
-
+XDECOUPLE vcm VSS cap_cmim w=138.6u l=138.6u $ 28.8 pF, so a common-mode step moves vcm, and the clamp resistance with it, by 16 mV
 .ends top_clamp
