@@ -1180,7 +1180,7 @@ the operating point, so VB reads 1.86 V or more.
   at 1 by 0.6 um and XKICK at 16 um read 0.008 V and 4.35 ns, which the design keeps.
 - Tracking time constant. With the former switch widths the bench read 2.10 ns at slow_hot against 2
   ns, and 1.8 times the width reads 1.90 ns.
-- Tracking spread, unmet. The differential time constant groups by input common mode (1.860 ns at
+- Tracking spread. The differential time constant groups by input common mode (1.860 ns at
   0.50 V, 1.883 ns at 0.55 V, slow_hot), while the points of one common mode lie within 0.002 ns. The
   common-mode steps move VCM by about 28 mV (0.550 and 0.578 V), and the resistance of the top-plate
   clamps follows VCM. At slow_hot the spread read 0.0293 ns with the former switch widths and 0.0248 ns
@@ -1195,7 +1195,8 @@ the operating point, so VB reads 1.86 V or more.
   clamp resistance, half as much. That reads a spread of 0.0194 ns and a tracking tau of 1.90 ns at
   slow_hot, and trip_shift 0.0992 mV at fast_hot (sampler and leakage benches, ``signoff sim`` on the
   working tree after commit e0d0d3e). The level shifter bench is now loaded with the two clamps' gates
-  instead of the sampling switches (shifter_cross 1.44 ns at slow_cold and VDDHV 3.6 V).
+  instead of the sampling switches (shifter_cross 1.44 ns at slow_cold and VDDHV 3.6 V). The
+  19.2 pF capacitor missed cm_low, and the present VCM network is described in the next section.
 - Hold gate-source voltage, unmet. Dummies of one quarter of the switch left the plates sampled at 0 V
   41 mV below VSS at tt (hold figure 0.042 V), three eighths 0.010 V, and half 0.0013 V. At fast_cold
   the same dummies leave the large bits 11.6 mV below VSS, while at tt they sit 19 mV above it, so no
@@ -1203,6 +1204,138 @@ the operating point, so VB reads 1.86 V or more.
   input at 0 V, which XOFF leaves about 1 uV high from the leakage into the gate line, and a 0.4 mV
   step when PHI_TOP closes. The gate line can not be taken below VSS, so at an input of 0 V the figure
   can not reach 0 V.
+
+VCM divider and decoupling
+--------------------------
+The top-plate clamps hold the plates on VCM, which two rppd halves of 476 and 484 um (248 and 252 kOhm)
+make from REFP and REFN, decoupled by 28.8 pF of cap_cmim. VCM sits at 0.5542 V, 4.2 mV above the
+midpoint of the references at every resistor corner, and the divider draws 2.0 uA from REFP at tt. The
+clamps stay at 24 um.
+
+Both the tracking spread and the comparator common mode depend on how far VCM moves when the input common
+mode changes. A common-mode step of the bottom plates moves the top plates with it, and the clamps pass
+that charge into VCM, which moves by the ratio of the top plates' 12.5 pF to the total capacitance on VCM
+(0.40 with 19.2 pF, 0.30 with 28.8 pF, conversion bench at slow_hot).
+
+Tracking spread
+~~~~~~~~~~~~~~~
+One clamp reads 162 Ohm at slow_hot, rising by 0.094 Ohm for each millivolt of VCM (DC sweep of one
+clamp). On the sampler deck at slow_hot, rerun by hand with the divider and capacitor replaced by an
+ideal 0.55 V source, the spread read 0.0059 ns, so the rest comes from VCM. With 19.2 pF, VCM read 0.550
+V at the points of 0.50 V common mode and 0.570 V at those of 0.55 V, and the spread 0.0194 ns. Each
+millivolt of that difference adds about 0.7 ps, so a spread of 0.018 ns takes a capacitor of about 23 pF
+or more. With 28.8 pF the spread reads 0.0166 ns.
+
+Comparator common mode
+~~~~~~~~~~~~~~~~~~~~~~
+The top plates sample VCM, and in the trials they move by the difference between the midpoint of the
+references and the input common mode. The clamps' turn-off leaves them about 10 mV lower. At slow_hot the
+trials fired between VCM + 0.035 V and VCM + 0.041 V at 0.50 V input common mode and at about
+VCM - 0.060 V at 0.60 V. The 0.1 V step to the 0.60 V conversions lifts VCM by about 40 mV (19.2 pF), after which VCM
+relaxes over microseconds, so cm_low falls at the last conversion at 0.60 V, where VCM has relaxed most.
+A divider of lower resistance lets VCM relax sooner and would lower cm_low, so the halves are twice as
+long instead, which also halves the reference current. Because the clamps' turn-off leaves the firing
+common mode about 10 mV below VCM, the unequal halves lift VCM and with it every firing common mode by
+4.2 mV, towards the middle of the window of 0.503 to 0.598 V.
+
+The table below gives VCM, read as the top plates' common mode at the end of tracking, in the conversion
+bench at slow_hot (``signoff sim``, the 19.2 pF design at commit 72bdfdd and the present one at commit
+a2938dd). The time constant is fitted to the eight conversions at 0.60 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 19.2 pF, 125 kOhm halves
+     - 28.8 pF, 250 kOhm halves
+   * - VCM, last conversion at 0.50 V
+     - 0.5500 V
+     - 0.5506 V
+   * - VCM, first conversion at 0.60 V
+     - 0.5899 V
+     - 0.5823 V
+   * - VCM, last conversion at 0.60 V
+     - 0.5609 V
+     - 0.5676 V
+   * - Relaxation time constant
+     - 2.8 us
+     - 6.7 us
+   * - cm_low
+     - 0.5013 V
+     - 0.5081 V
+   * - cm_high
+     - 0.5908 V
+     - 0.5915 V
+
+The bench converts eight times at each common mode, so VCM does not reach its settled level. Fitted to
+the same conversions, VCM of the present design would settle at about 0.5598 V at 0.60 V and 0.5551 V at
+0.50 V, where the first trial would fire at about 0.500 V and the highest trial at about 0.596 V (0.499
+and 0.592 V for the 19.2 pF design). A converter held at 0.60 V common mode for more than about 15 us
+therefore runs its trials a few millivolts below the offset bench's range. The larger capacitor lets VCM
+follow the input common mode less (4.7 mV per 0.1 V against 7.1 mV), so no choice of VCM would fit the
+settled range into the window.
+
+The offset, drift and decision benches hold the same cell, so their trial common modes move up with VCM
+by about 4 mV. The offset bench's range of 0.503 to 0.506 V and 0.598 to 0.601 V was measured with VCM at
+the midpoint and has not been run again.
+
+Clamp leakage
+~~~~~~~~~~~~~
+In the trials of the leakage bench one top plate sits about 0.49 V below VCM, near 0.06 V, and its clamp
+leaks from VCM into it through the channel. One 24 um clamp passes 53 pA there at fast_hot, against 16 pA
+at 0.10 V (DC run of one clamp). The leakage does not fall with a longer channel at the same W/L (58 pA
+at 32 by 0.8 um, 77 pA at 40 by 1 um), so wider clamps cost leakage in proportion, and the 48 um clamps
+were dropped for that reason. With VCM 4.2 mV higher, trip_shift reads 0.0990 mV at fast_hot against
+0.0992 mV in the sign-off run of commit c5d8e69, which is still above the aim of 0.098 mV.
+
+Figures of the present design at commit a2938dd (``signoff sim`` of each bench at one corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tracking_spread
+     - tracking_tau
+     - cm_low
+     - cm_high
+     - trip_shift
+   * - tt
+     - 0.0075 ns
+     - 1.203 ns
+     -
+     -
+     -
+   * - slow_hot
+     - 0.0166 ns
+     - 1.901 ns
+     - 0.5081 V
+     - 0.5915 V
+     - 0.0623 mV
+   * - slow_cold
+     - 0.0095 ns
+     - 1.204 ns
+     - 0.5102 V
+     - 0.5919 V
+     -
+   * - fast_hot
+     - 0.0071 ns
+     - 1.269 ns
+     - 0.5071 V
+     - 0.5908 V
+     - 0.0990 mV
+   * - fast_cold
+     - 0.0036 ns
+     - 0.862 ns
+     - no figure
+     - 0.5916 V
+     -
+
+At fast_cold both runs of the conversion bench stopped with a too-small time step as the latch fired,
+under KLU at 15.96 us and with the default solver at 8.68 us. The 15 codes of the first run were exact,
+and the eight conversions at 0.50 V of the second fired at most at 0.5916 V, which the table gives. Every
+code was exact at the other three corners, and plate_excursion read 0.052 V at slow_hot, 0.042 V at
+slow_cold and 0.074 V at fast_hot. The power bench at tt reads 123.55 uW, of which the divider takes
+about 2.1 uW, half as much as before.
 
 Bottom plates below VSS at the end of tracking
 ----------------------------------------------
@@ -1237,4 +1370,6 @@ under KLU at 17.75 us and, repeated with the default solver, at 6.11 us, each ti
 (bit 7 and bit 2). A repeat under gear with the default solver had not finished after 26 minutes, over
 the 20-minute limit of a run. With ``rshunt=1e12`` on the conversion deck, a 1 Tohm shunt from every
 node to ground, the same deck ran through under KLU in 740 CPU s with every code as expected. The shunt
-moves a floating top plate by about 0.1 uV over a conversion, so the deck now carries it.
+moves a floating top plate by about 0.1 uV over a conversion, so the deck now carries it. At commit
+a2938dd the deck stopped at fast_cold again under both solvers, at 15.96 and 8.68 us (note "VCM divider
+and decoupling").
