@@ -1207,10 +1207,10 @@ the operating point, so VB reads 1.86 V or more.
 
 VCM divider and decoupling
 --------------------------
-The top-plate clamps hold the plates on VCM, which two rppd halves of 476 and 484 um (248 and 252 kOhm)
-make from REFP and REFN, decoupled by 28.8 pF of cap_cmim. VCM sits at 0.5542 V, 4.2 mV above the
-midpoint of the references at every resistor corner, and the divider draws 2.0 uA from REFP at tt. The
-clamps stay at 24 um.
+The top-plate clamps hold the plates on VCM, which two rppd halves of 476 and 484 um (242 and 246 kOhm
+at tt) make from REFP and REFN, decoupled by 28.8 pF of cap_cmim. VCM sits at 0.5542 V, 4.2 mV above
+the midpoint of the references at every resistor corner, and the divider draws 2.0 uA from REFP at tt.
+The clamps stay at 24 um.
 
 Both the tracking spread and the comparator common mode depend on how far VCM moves when the input common
 mode changes. A common-mode step of the bottom plates moves the top plates with it, and the clamps pass
@@ -1246,8 +1246,8 @@ a2938dd). The time constant is fitted to the eight conversions at 0.60 V.
    :header-rows: 1
 
    * - Figure
-     - 19.2 pF, 125 kOhm halves
-     - 28.8 pF, 250 kOhm halves
+     - 19.2 pF, halves of 240 um
+     - 28.8 pF, halves of 476 and 484 um
    * - VCM, last conversion at 0.50 V
      - 0.5500 V
      - 0.5506 V
