@@ -89,7 +89,9 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns, klu=True):
 * decision where both solvers had stopped with a too-small time step. Keep it at 1 Tohm: it also
 * sits on the inner node of every MIM unit, so the top plates leak through about a thousand of
 * them, and 100 Gohm lowered the common mode at the latch firings by up to 1.4 mV.
-.option method=trap reltol=1e-3 rshunt=1e12{' klu' if klu else ''}
+* A voltage tolerance of 10 uV took fast_hot through where both solvers had stopped at a latch
+* decision with the default 1 uV.
+.option method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5{' klu' if klu else ''}
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {{vdd}}

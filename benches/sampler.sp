@@ -84,6 +84,7 @@ save bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bpt bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2
 save xdut.gatep xdut.gaten xdut.dummyp xdut.dummyn xclamp.gatetop xclamp.gatetopb xclamp.vcm
 save xdut.xbootp.hold xdut.xbootp.top xdut.xbootp.bottom xdut.xbootp.lower xdut.xbootp.passgate
 save xdut.xbootn.hold xdut.xbootn.top xdut.xbootn.bottom xdut.xbootn.lower xdut.xbootn.passgate
+save xdut.xbootp.release xdut.xbootp.cut xdut.xbootp.slope xdut.xbootn.release xdut.xbootn.cut xdut.xbootn.slope
 save xclamp.xshifttop.cascodex xclamp.xshifttop.cascodey xclamp.xshifttop.nodex xclamp.xshifttop.nodey
 save xclamp.xshifttop.outbuf xclamp.xshifttop.outbbuf
 
@@ -403,7 +404,7 @@ foreach run tran1 tran2
     let bottom = bottom_$side
     let lower = lower_$side
     let passgate = passgate_$side
-    let release = release_$side
+    let released = release_$side
     let cut = cut_$side
     let slope = slope_$side
     let terms = abs(phi)
@@ -428,13 +429,12 @@ foreach run tran1 tran2
     let terms = max(terms, abs(passgate - supply))
     let terms = max(terms, abs(dummy))
     let terms = max(terms, abs(dummy - supply))
-    let terms = max(terms, abs(gate - release))
+    let terms = max(terms, abs(gate - released))
     let terms = max(terms, abs(gate - cut))
     let terms = max(terms, abs(hold - cut))
     let terms = max(terms, abs(hold - slope))
-    let terms = max(terms, abs(release - passgate))
-    let terms = max(terms, abs(release - top))
-    let terms = max(terms, abs(passgate - release))
+    let terms = max(terms, abs(released - passgate))
+    let terms = max(terms, abs(released - top))
     let terms = max(terms, abs(dummy - slope))
     let bootstrap_max = max(bootstrap_max, vecmax(terms))
   end
