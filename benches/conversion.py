@@ -69,7 +69,7 @@ def reset_levels():
     return levels
 
 
-def deck(inputs, reset_ns, first_start_ns, stop_ns, klu=True):
+def deck(inputs, reset_ns, first_start_ns, stop_ns, method="trap"):
     vinp, vinn = input_sources(inputs, first_start_ns)
     nodes = " ".join(LOGIC_OUTPUTS)
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
@@ -91,7 +91,7 @@ def deck(inputs, reset_ns, first_start_ns, stop_ns, klu=True):
 * them, and 100 Gohm lowered the common mode at the latch firings by up to 1.4 mV.
 * A voltage tolerance of 10 uV took fast_hot through where both solvers had stopped at a latch
 * decision with the default 1 uV.
-.option method=trap reltol=1e-3 rshunt=1e12 vntol=1e-5{' klu' if klu else ''}
+.option method={method} reltol=1e-3 rshunt=1e12 vntol=1e-5 klu
 
 * supplies through 1 ohm
 Vvdd vdd_source 0 {{vdd}}
@@ -190,19 +190,19 @@ def main():
     stop_ns = first_start_ns + len(inputs) * CYCLES * PERIOD_NS + PERIOD_NS
     print(f"conversion: {len(inputs)} inputs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {stop_ns / 1000:.1f} us", flush=True)
 
-    # Repeat a run that stopped with a too-small time step once with ngspice's default solver,
-    # because KLU takes about a quarter off the run time but stops now and then (at 1.04 us at
-    # fast_hot), and the solver changes no element of the circuit
-    for klu in (True, False):
-        name = "conversion" if klu else "conversion_sparse"
-        (folder / f"{name}.sp").write_text(deck(inputs, reset_ns, first_start_ns, stop_ns, klu))
+    # Repeat a run that stopped with a too-small time step once under gear. Trapezoidal
+    # integration is about a fifth faster but stops now and then as the latch fires (at 0.61 us
+    # at fast_cold), and the integration method changes no element of the circuit.
+    for method in ("trap", "gear"):
+        name = "conversion" if method == "trap" else "conversion_gear"
+        (folder / f"{name}.sp").write_text(deck(inputs, reset_ns, first_start_ns, stop_ns, method))
         log = folder / f"{name}.log"
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         text = log.read_text(errors="replace")
-        if not (klu and "timestep too small" in text.lower()):
+        if not (method == "trap" and "timestep too small" in text.lower()):
             break
-        print("conversion: stopped with a too-small time step under KLU, repeating with the default solver", flush=True)
+        print("conversion: stopped with a too-small time step under trapezoidal integration, repeating under gear", flush=True)
     if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|aborted|Timestep too small", text):
         sys.exit(f"conversion: ngspice failed (exit {done.returncode}); see {log}")
 
