@@ -80,7 +80,8 @@ def deck(name, sequence, common_mode_v, temperature_c=None):
 .param leakage=0
 .param input_common_mode={common_mode_v}
 * Use KLU, which runs 15 to 17% faster here than the default solver with the same trip points.
-.option method=gear reltol=1e-4 klu
+* Trapezoidal integration takes about a quarter off gear, with the trip points within one step.
+.option method=trap reltol=1e-4 klu
 {temperature}
 .control
 set num_threads=1

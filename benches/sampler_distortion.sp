@@ -6,7 +6,9 @@ Sampler distortion testbench
 .include ../cells/vb_regulator.spice
 .include ../cells/top_clamp.spice
 .include ../cells/cdac.spice
-.option method=gear reltol=1e-4
+* A 10 uV voltage tolerance and a 1 Tohm node shunt took slow_hot past 31.1 us, where the
+* deck had stopped with a too-small time step at a node of the VB regulator.
+.option method=gear reltol=1e-4 vntol=1e-5 rshunt=1e12
 
 * supplies through 1 ohm
 VVDD vdd_source 0 {vdd}

@@ -25,7 +25,8 @@ Design
        divider of eleven like rhigh units and 20 pF of cap_cmim on VB
    * - Top-plate clamps
      - ``top_clamp``
-     - sg13_hv NMOS switches to VCM, the rppd divider that makes VCM from REFP and REFN
+     - sg13_hv NMOS switches to VCM, and the rppd divider that makes VCM from REFP and REFN (2 uA,
+       4.2 mV above their midpoint) with 28.8 pF of cap_cmim on VCM
    * - DAC
      - ``cdac``
      - binary-weighted cap_cmim array a side, 1023 units of 2 um x 2 um (6.4 fF) and one terminating
@@ -270,10 +271,16 @@ negative side, so the bottom plates sit at a common mode of (REFP + REFN)/2. The
 meet the input through switches that are still turning off. The clock must run during reset. Release is
 synchronised in two stages, and the first conversion starts at the third rising edge after release.
 
-At power-up the bottom plates start from leakage levels, and driving them to the reset code moves VCM,
-which takes about 4 us to recover at slow_cold (conversion bench, design notes). Hold the first reset
-after power-up for at least 4 us. A later reset must last at least two clock cycles, so that the
-drivers reach the reset code.
+At power-up the bottom plates start from leakage levels, and driving them to the reset code moves VCM.
+VCM recovers with a time constant of about 6.7 us (conversion bench at slow_hot, design notes, VCM
+divider and decoupling), so hold the first reset after power-up for at least 20 us. A later reset must
+last at least two clock cycles, so that the drivers reach the reset code.
+
+The input common mode also moves VCM, by about 4.7 mV for a 0.1 V step, and VCM follows with the same
+time constant. The conversion bench reads the comparator common mode over eight conversions after each
+step. A fit to those conversions puts the first trial near 0.500 V once the input has stayed at 0.60 V
+common mode for more than about 15 us, a few millivolts below the lowest common mode at which the offset
+is characterised (0.502 V). No bench runs that long, and ``signoff/pending`` lists it.
 
 
 Performance

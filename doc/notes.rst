@@ -1275,9 +1275,12 @@ therefore runs its trials a few millivolts below the offset bench's range. The l
 follow the input common mode less (4.7 mV per 0.1 V against 7.1 mV), so no choice of VCM would fit the
 settled range into the window.
 
-The offset, drift and decision benches hold the same cell, so their trial common modes move up with VCM
-by about 4 mV. The offset bench's range of 0.503 to 0.506 V and 0.598 to 0.601 V was measured with VCM at
-the midpoint and has not been run again.
+The offset, drift and decision benches hold the same cell. Run again without mismatch at every corner
+(``signoff sim`` of the offset bench at commit eff5624), the offset bench searched at trial common modes
+of 0.5019 to 0.5031 V at 0.60 V input common mode and 0.5978 to 0.5996 V at 0.50 V, not 4 mV higher,
+against 0.503 to 0.506 V and 0.598 to 0.601 V before. cm_low and cm_high were therefore tightened to
+0.504 V and 0.597 V, so that every trial of the conversion bench stays inside the range over which the
+offset is searched at every corner.
 
 Clamp leakage
 ~~~~~~~~~~~~~
@@ -1668,6 +1671,28 @@ the default solver would avoid the repeat, but the default solver took 739 s at 
 584 s, and 27 % more at the four corners that run through is more than the 250 s that the stopped run
 loses.
 
+Conversion bench at the fast corners
+------------------------------------
+With the turn-off of commit eda01d3 and the VCM cell of commit a2938dd together (commit eff5624), the
+conversion bench stopped with a too-small time step at both fast corners under both solvers: at fast_hot
+at 14.25 us under KLU and at 3.18 us under the default solver, at fast_cold at 19.11 us and 11.96 us.
+Every stop fell on a falling clock edge, as the latch fired. Each attempt below changed the options of
+the fast corner's deck and was run by hand on the netlist of that run.
+
+- A voltage tolerance of 10 uV (``vntol=1e-5``, default 1 uV) ran fast_hot through in 721 CPU s with
+  every code exact. With it, ``signoff sim`` at commit 15f368b ran tt, slow_hot, slow_cold and fast_hot
+  through under KLU with the same figures as before at the three corners that had run, but fast_cold
+  stopped at 0.61 us under KLU and at 7.82 us under the default solver.
+- The same deck at fast_hot with the 19.2 pF VCM capacitor of the earlier cell ran through as well, so
+  the stops follow small changes of the circuit rather than one element.
+- Hysteresis on the SAR control's input bridges (thresholds at 0.4 and 0.6 VDD) stopped at fast_hot at
+  6.18 us.
+- Damping the trapezoidal rule (``xmu=0.4`` and ``0.3``) stopped at fast_cold at 5.89 us and 13.96 us.
+- Gear with KLU ran fast_hot through in 907 CPU s and fast_cold in 1,050 s, with every code as at tt.
+
+The deck keeps the 10 uV tolerance, and a run that stops under trapezoidal integration is repeated under
+gear with KLU in place of the default solver, which had stopped at both fast corners as well.
+
 Decision bench with the VB stand-in
 -----------------------------------
 With the stand-in source on VB the decision deck's operating point converges by dynamic gmin stepping in
@@ -1677,8 +1702,15 @@ The trip points read -0.074 and -0.027 mV and the delays 7.072 and 5.773 ns. The
 runs the same deck and was not run here. A hand run of the slow_cold deck with ``rusage all`` took 275 s,
 of which 128 s went into factoring the matrix of 4,716 equations with the default solver and 125 s into
 loading it, over 12,964 time points with 3,061 rejected. The extracted DAC brings half of those
-equations, the inner nodes of its 2,312 MIM units. KLU would take most of the factoring time, but it has
-not been run on this deck since the trapezoidal rule replaced gear.
+equations, the inner nodes of its 2,312 MIM units.
+
+Under KLU alone the deck stopped with a too-small time step at 10 ps at slow_hot and slow_cold. With a 1
+Tohm shunt on every node as well, which gives those inner nodes a path to ground, it ran through in 139
+CPU s at slow_hot and 154 s at slow_cold, against 159 s and 271 s, with the same trip points and delays
+of 7.053 ns and 5.757 ns against 7.072 ns and 5.773 ns (``signoff sim signoff/eggzero.toml decision`` on
+the tree of commit 72bdfdd with the deck changed). The comparator configuration's run of the same deck
+on the drawn core alone read 7.024 ns at slow_hot and 5.739 ns at slow_cold in 164 and 195 s. The deck
+now carries both options.
 
 CI budget with the bootstrap
 ----------------------------
@@ -1744,3 +1776,27 @@ the sampler bench, about 175 s in the model steps of the conversion bench and ab
 bench, which leaves about 9,950 s. What stands between that and 9,000 s is the conversion run at slow_hot
 that stops under KLU (250 s lost, and about 150 s more for the default solver in the repeat) and the
 decision deck's factoring time.
+
+Sign-off run of the bootstrapped converter
+------------------------------------------
+``.ci/run`` on a clean clone of commit 6e33e7e, which holds the turn-off of commit eda01d3, the VCM
+cell of commit a2938dd, the two-transient sampler bench, the decision deck under KLU and the repeat of
+a stopped conversion under gear, exited 2 after 34 minutes and 10,931 CPU seconds (10,832 s user and 99
+s system). Every row of the specification and every project row was met at its corners, among them
+plate_excursion, tracking_spread, cm_low and cm_high, and every fault was caught, except:
+
+- sampler_sfdr, whose deck stopped with a too-small time step at 31.1 us at slow_hot, at a node of the
+  VB regulator. With a 10 uV voltage tolerance and a 1 Tohm node shunt it ran through and read 106.5 dB
+  (``signoff sim`` at slow_hot), so the deck now carries both.
+- bootstrap_hold_vgs and hv_gate_max, both open in ``signoff/pending``.
+- The CPU time, 931 s over the budget. The conversion bench took 4,705 s, of which 1,248 s went into
+  the fast_cold run, which stopped under trapezoidal integration at 0.61 us and ran through under gear.
+  The offset bench took 3,227 s and the power bench 712 s.
+
+Trapezoidal integration in the offset deck took a quarter off at fast_hot over 20 samples with every trip
+point within one search step of gear (``signoff sim`` at commit 6e33e7e with the deck changed), about
+800 s over the offset bench's 100 samples and 150 s over the drift bench. That leaves the bootstrapped
+converter at about 10,000 s, so it was not taken into main. The offset bench's 100 samples searched at
+trial common modes of 0.5014 to 0.5041 V and 0.5973 to 0.6005 V in that run, so cm_low and cm_high are
+now 0.505 and 0.597 V, and every trial of the conversion bench lies inside every sample's range.
+
